@@ -1,0 +1,51 @@
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+
+CONFIG := signoff/atinc.toml
+BLOCKS := bias ccii nic switch buffer
+NETLISTS := $(BLOCKS:%=build/xschem/%.spice)
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+
+# xschem exits 1 with no netlist where HOME has no .xschem folder, and
+# several starting together can cut a netlist short without an undo in memory.
+XSCHEM := mkdir -p $(HOME)/.xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	--tcl "set undo_type memory; set XSCHEM_LIBRARY_PATH $(CURDIR)/xschem:\$$XSCHEM_LIBRARY_PATH"
+
+.PHONY: all netlists rtl test meas typ corners layout pex model datasheet long clean
+.DELETE_ON_ERROR:
+
+all: netlists rtl
+
+include rtl/Makefile.inc
+
+# NETLISTS
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem
+	$(XSCHEM) -o $(CURDIR)/build/xschem -N $*.spice $<
+	@grep -q '^\*\*\.subckt $* ' $@ || { echo "netlist of $* has no top subcircuit"; exit 1; }
+
+build/xschem/nic.spice: xschem/ccii.sch xschem/ccii.sym
+
+rtl: build/rtl/th_seq.vvp
+
+# TESTS
+meas:
+	tclsh tests/all.tcl
+
+test: all meas
+	signoff run $(CONFIG)
+
+# RUNS
+typ: all
+	signoff sim $(CONFIG) channel --corner tt
+
+corners: all
+	signoff run $(CONFIG) --only spec
+
+layout pex model datasheet long:
+	@echo "make $@: not built yet, listed in signoff/pending"; exit 1
+
+clean:
+	rm -rf build

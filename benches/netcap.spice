@@ -1,0 +1,35 @@
+* net capacitance at the sampling node in hold, at three line levels
+.include spice/channel.spice
+.param level=0.32
+
+* SUPPLY
+vdd vdd 0 {vdd}
+
+* SWITCH OPEN
+vtrk trk 0 0
+
+* PIXEL, LINE AND PROBE
+vpixel pixel 0 {level}
+rpixel pixel col 1k
+cline col 0 2p
+iprobe 0 col dc 0 ac 1
+
+cload out 0 1p
+xchannel col out trk vdd 0 channel
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+ac dec 50 100k 1g
+wrdata netcap.dat v(col)
+alterparam level=0.12
+reset
+ac dec 50 100k 1g
+wrdata netcap_bottom.dat v(col)
+alterparam level=0.52
+reset
+ac dec 50 100k 1g
+wrdata netcap_top.dat v(col)
+.endc
+.end

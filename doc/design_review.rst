@@ -1,0 +1,137 @@
+Design review
+=============
+
+The plan was reviewed before design work, and a second reading of the plan
+and the specification followed. The table keeps every finding with its
+failing case, the fix or the reason for none, and the bench or run that
+covers it. Findings P1 to P12 come from the first review and S1 to S6 from the
+second. "Open" names the later part that will cover a finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - P1
+     - A PMOS pair into an NMOS mirror leaves a 0.34 V input window at
+       ss_cold, so the pair's load drops into triode at the range bottom.
+     - blocking
+     - Folded-cascode first stage. The fold nodes sit at 0.17 V to 0.27 V.
+     - ``window`` bench at ss_cold, tt and ff_cold (DC sweep of ``nic`` and
+       ``buffer`` printing the follower offset, tail and fold headroom).
+       Run once by hand; the top of the range does not fit at ss_cold yet,
+       see S2.
+   * - P2
+     - A 0.4 mA buffer clips at the top of the range at ss_cold.
+     - blocking
+     - Buffer at 0.1 mA, counted in the hold capacitance.
+     - ``window`` bench prints the buffer source's headroom; ``sfdr`` and
+       ``bw`` at every corner (open, corners run).
+   * - P3
+     - Q at 30 MHz falls below 8 at ss_hot because w0 follows 1/(RC).
+     - blocking
+     - First stage designed for w0 well above the target at typical.
+     - ``zin`` and ``stb`` at ss_hot, run once by hand; both rows at every
+       corner in the corners run.
+   * - P4
+     - Class-A stages starve during a full-scale edge at ss_hot.
+     - risk
+     - X and Z stages at 0.6 mA.
+     - ``settle`` prints the X pull-down's smallest current
+       (``x_current_min_ua``).
+   * - P5
+     - The load capacitor is not the neutralised capacitance, since Z also
+       copies the Miller capacitor's current.
+     - risk
+     - C_L sized on the measured ``zin`` capacitance, not on its drawn value.
+     - ``netcap`` and ``zin`` at three line levels; mismatch run open.
+   * - P6
+     - A plainly clocked dummy cancels the pedestal at one level only.
+     - risk
+     - Dummy whose gate swing follows the hold level.
+     - ``hold`` at 85 C over nine levels in 50 mV steps.
+   * - P7
+     - Turning the neutraliser on can latch the column high.
+     - blocking
+     - The enable is gone (S3). The latch itself was met at tt with the
+       line at the top of the range and is broken by a clamp from x to Comp.
+     - ``channel`` starts with the line at the top of the range and drives
+       the pixel to the supply for one sample (``recovery_mv``).
+   * - P8
+     - The Z stage's mismatch current flows through the pixel's 1 kOhm.
+     - risk
+     - Open. Sized for matching; S4 replaces the fallback.
+     - Offset bench over 20 seeds (open, corners and mismatch).
+   * - P9
+     - ``valid`` marks samples that the channel cannot meet.
+     - minor
+     - ``valid`` waits a set number of periods after reset, in hold only.
+     - Logic bench (open).
+   * - P10
+     - The boosted gate reaches 1.75 V at ff_cold.
+     - minor
+     - Devices from the boosted node to vss are cascoded.
+     - Switch device voltages at ff_cold (open as a bench of the project).
+   * - P11
+     - The start-up row has only a floor, so a kicker that never turns off
+       still passes.
+     - minor
+     - The kicker's gate is released by vbn.
+     - ``startup`` prints the kicker's steady current (``kicker_na``).
+   * - P12
+     - The node is unstable with too little line capacitance.
+     - minor
+     - The datasheet will state the minimum line capacitance.
+     - Line capacitance sweep under ``make long`` (open).
+   * - S1
+     - Only Q is judged on the extracted core, so a phase margin lost to
+       layout capacitance would ship.
+     - risk
+     - Not built yet. Once ``nic`` is drawn, phase margin, net capacitance
+       and every channel row run with the extracted ``nic``, and a schematic
+       ``nic`` keeps its wire loads.
+     - Drawn core (open).
+   * - S2
+     - At the range bottom the X and Z pull-downs lose saturation. Z's
+       conductance then sees the line while X's sees x, which lags, and this
+       adds g/w0 of positive capacitance.
+     - blocking
+     - Held, and worse than estimated. At tt the neutraliser went from
+       -0.82 pF at 0.28 V to +2.9 pF at 0.08 V. The range was moved to
+       0.12 V to 0.52 V and the pull-downs widened. The spread over the range
+       is still 0.19 pF against 20 fF, and the moved top does not fit at
+       ss_cold. Still open.
+     - ``zin``, ``netcap`` and ``stb`` report the worst of 0.12, 0.32 and
+       0.52 V; ``zin`` also prints ``cneg_spread_pf``.
+   * - S3
+     - A series switch from Z to the line has no headroom at ss_cold.
+     - blocking
+     - Z is wired to the line for good. The conveyor has no enable, and
+       ``valid`` waits for bias and conveyor recovery after reset.
+     - ``channel`` from power-up with the line at the top of the range.
+   * - S4
+     - The coupled-Z offset fallback cannot work at the range bottom.
+     - risk
+     - Not built yet. The fallback is replaced by a small trim current beside
+       Z's source, and the remaining 3 sigma offset is added to both ends of
+       the range.
+     - Offset bench (open).
+   * - S5
+     - Settling measured against the end-of-track value passes a channel
+       with no neutralisation.
+     - blocking
+     - ``settle`` holds track for 60 ns after each step and takes the
+       settled value from 50 ns to 60 ns.
+     - ``settle``
+   * - S6
+     - A conveyor latched by an overdriven pixel passes every row.
+     - blocking
+     - Held. At tt a first step run left the line latched at 0.99 V with the
+       source at 0.52 V. Fixed by the recovery clamp.
+     - ``channel`` prints the error of the second sample after a pixel
+       overdriven to the supply (``recovery_mv``), judged by the project's
+       row ``overdrive_recovery``.
