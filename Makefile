@@ -11,7 +11,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM := mkdir -p $(HOME)/.xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	--tcl "set undo_type memory; set XSCHEM_LIBRARY_PATH $(CURDIR)/xschem:\$$XSCHEM_LIBRARY_PATH"
 
-.PHONY: all netlists rtl test meas typ corners layout pex model datasheet long clean
+.PHONY: all netlists rtl test meas typ corners window layout pex model datasheet long clean
 .DELETE_ON_ERROR:
 
 all: netlists rtl
@@ -49,3 +49,7 @@ layout pex model datasheet long:
 
 clean:
 	rm -rf build
+
+# DC window of nic and buffer at the corners that bound it
+window: all
+	for corner in ss_cold tt ff_cold; do signoff sim $(CONFIG) window --corner $$corner || exit 1; done

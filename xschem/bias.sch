@@ -23,7 +23,7 @@ T {8 units, weak inversion sets I = n Ut ln8 / R} 680 -50 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 1040 0 0 0 {name=R1 body=vss w=0.5u l=40u b=9 model=rsil spiceprefix=X m=1 body=sub!}
 C {lab_pin.sym} 1040 -30 0 0 {name=l2_P sig_type=std_logic lab=ns}
 C {lab_pin.sym} 1040 30 0 0 {name=l2_M sig_type=std_logic lab=vss}
-T {about 6 kOhm gives 20 uA at tt} 1100 -50 0 0 0.2 0.2 {}
+T {about 5.6 kOhm gives 20 uA at tt} 1100 -50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1460 0 0 0 {name=M3 w=4u l=0.5u ng=1 model=sg13_lv_pmos spiceprefix=X m=1}
 C {lab_pin.sym} 1480 30 0 0 {name=l3_D sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1440 0 0 0 {name=l3_G sig_type=std_logic lab=vbp}

@@ -23,7 +23,7 @@ C {lab_pin.sym} 640 30 0 0 {name=l1_D sig_type=std_logic lab=fold1}
 C {lab_pin.sym} 600 0 0 0 {name=l1_G sig_type=std_logic lab=xs}
 C {lab_pin.sym} 640 -30 0 0 {name=l1_S sig_type=std_logic lab=tail}
 C {lab_pin.sym} 640 0 0 0 {name=l1_B sig_type=std_logic lab=tail}
-T {gm 2.3 mS sets w0 with Cc, own well} 680 -50 0 0 0.2 0.2 {}
+T {gm 2.0 mS sets w0 with Cc, own well} 680 -50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 0 0 0 {name=M2 w=40u l=0.13u ng=8 model=sg13_lv_pmos spiceprefix=X m=1}
 C {lab_pin.sym} 1060 30 0 0 {name=l2_D sig_type=std_logic lab=fold2}
 C {lab_pin.sym} 1020 0 0 0 {name=l2_G sig_type=std_logic lab=y}

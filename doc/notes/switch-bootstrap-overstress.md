@@ -18,3 +18,10 @@ inverter stage after its enable.
   inverters drive the dummy's plate reset.
 - At ff_cold the largest gate voltage is now 1.51 V and the largest
   drain-source voltage 1.45 V, under the kit's 1.65 V.
+
+## Still open
+
+The bootstrap nodes float at DC, so the operating points of `bw`, `netcap`
+and `power` converge only through ngspice's transient fallback (a note of the
+sign-off run). The switch's own scratch bench needed starting hints and a
+1 TOhm shunt at ss_cold.
