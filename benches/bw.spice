@@ -6,7 +6,9 @@
 vdd vdd 0 {vdd}
 
 * SWITCH IN TRACK
-vtrk trk 0 {vdd}
+* A fixed phase, so the bench drives trk itself instead of the sequencer.
+vtrack track 0 {vdd}
+rtrack track trk 100
 
 * PIXEL AND LINE
 * A 20 mV tone about mid-range. The run covers 30 ns of start-up and six

@@ -6,7 +6,9 @@
 vdd vdd 0 {vdd}
 
 * SWITCH OPEN
-vtrk trk 0 0
+* A fixed phase, so the bench drives trk itself instead of the sequencer.
+vtrack track 0 0
+rtrack track trk 100
 
 * PIXEL, LINE AND PROBE
 vpixel pixel 0 {level}

@@ -10,7 +10,8 @@ vdd vdd 0 pwl(0 0 {ramp} {vdd})
 vpixel pixel 0 0.32
 rpixel pixel col 1k
 cline col 0 2p
-vtrk trk 0 pwl(0 0 {ramp} {vdd})
+vtrack track 0 pwl(0 0 {ramp} {vdd})
+rtrack track trk 100
 cload out 0 1p
 xchannel col out trk vdd 0 channel
 

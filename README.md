@@ -43,6 +43,15 @@ over three line levels).
 | `channel` | SPICE | joins the blocks, with estimated wire loads |
 | `th_seq` | SystemVerilog | track phase and `valid`, run in ngspice through d_cosim and Icarus |
 
+Every MOS takes its junction areas and perimeters from the kit's subcircuit,
+which computes them from w and ng when the schematic gives none. Signal nets
+carry estimated wire loads, in `ccii`, `nic` and the channel level.
+
+The benches that sample (`channel`, `sfdr`, `hold`, `power`) run `th_seq`
+through d_cosim. The benches that need one fixed phase or a long track
+(`settle`, `bw`, `netcap`, `startup`) drive `trk` themselves through 100 Ohm
+with 100 ps edges.
+
 ## Ports of the channel
 
 | port | direction | function |
