@@ -75,7 +75,9 @@ second. "Open" names the later part that will cover a finding.
      - The boosted gate reaches 1.75 V at ff_cold.
      - minor
      - Devices from the boosted node to vss are cascoded.
-     - Switch device voltages at ff_cold (open as a bench of the project).
+     - Run once in a scratch bench of the switch at ff_cold over nine
+       levels: largest gate voltage 1.51 V, largest drain-source voltage
+       1.45 V. A bench of the project is open.
    * - P11
      - The start-up row has only a floor, so a kicker that never turns off
        still passes.
