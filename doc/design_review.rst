@@ -20,7 +20,8 @@ second. "Open" names the later part that will cover a finding.
      - A PMOS pair into an NMOS mirror leaves a 0.34 V input window at
        ss_cold, so the pair's load drops into triode at the range bottom.
      - blocking
-     - Folded-cascode first stage. The fold nodes sit at 0.17 V to 0.27 V.
+     - Folded-cascode first stage. The fold nodes sit at 0.17 V to 0.27 V
+       (``window`` bench at ss_cold and tt, schematic).
      - ``window`` bench at ss_cold, tt and ff_cold (DC sweep of ``nic`` and
        ``buffer`` printing the follower offset, tail and fold headroom).
        Run once by hand; the top of the range does not fit at ss_cold yet,
@@ -76,7 +77,7 @@ second. "Open" names the later part that will cover a finding.
      - minor
      - Devices from the boosted node to vss are cascoded.
      - Run once in a scratch bench of the switch at ff_cold over nine
-       levels: largest gate voltage 1.51 V, largest drain-source voltage
+       levels, schematic: largest gate voltage 1.51 V, largest drain-source voltage
        1.45 V. A bench of the project is open.
    * - P11
      - The start-up row has only a floor, so a kicker that never turns off
@@ -103,10 +104,11 @@ second. "Open" names the later part that will cover a finding.
        adds g/w0 of positive capacitance.
      - blocking
      - Held, and worse than estimated. At tt the neutraliser went from
-       -0.82 pF at 0.28 V to +2.9 pF at 0.08 V. The range was moved to
-       0.12 V to 0.52 V and the pull-downs widened. The spread over the range
-       is still 0.19 pF against 20 fF, and the moved top does not fit at
-       ss_cold. Still open.
+       -0.82 pF at 0.28 V to +2.9 pF at 0.08 V (scratch AC runs of the first
+       sizes, schematic). The range was moved to 0.12 V to 0.52 V and the
+       pull-downs widened. The spread over the range is still 0.19 pF against
+       20 fF (``zin`` at tt in the sign-off run of 2026-12-23, schematic), and
+       the moved top does not fit at ss_cold. Still open.
      - ``zin``, ``netcap`` and ``stb`` report the worst of 0.12, 0.32 and
        0.52 V; ``zin`` also prints ``cneg_spread_pf``.
    * - S3
@@ -133,7 +135,7 @@ second. "Open" names the later part that will cover a finding.
      - A conveyor latched by an overdriven pixel passes every row.
      - blocking
      - Held. At tt a first step run left the line latched at 0.99 V with the
-       source at 0.52 V. Fixed by the recovery clamp.
+       source at 0.52 V (scratch, schematic). Fixed by the recovery clamp.
      - ``channel`` prints the error of the second sample after a pixel
        overdriven to the supply (``recovery_mv``), judged by the project's
        row ``overdrive_recovery``.

@@ -20,7 +20,7 @@ C {lab_pin.sym} 600 0 0 0 {name=l1_G sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 640 30 0 0 {name=l1_S sig_type=std_logic lab=ns}
 C {lab_pin.sym} 640 0 0 0 {name=l1_B sig_type=std_logic lab=vss}
 T {8 units, weak inversion sets I = n Ut ln8 / R} 680 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 1040 0 0 0 {name=R1 body=vss w=0.5u l=40u b=9 model=rsil spiceprefix=X m=1 body=sub!}
+C {sg13g2_pr/rsil.sym} 1040 0 0 0 {name=R1 body=vss w=0.5u l=40u b=9 model=rsil spiceprefix=X m=1}
 C {lab_pin.sym} 1040 -30 0 0 {name=l2_P sig_type=std_logic lab=ns}
 C {lab_pin.sym} 1040 30 0 0 {name=l2_M sig_type=std_logic lab=vss}
 T {about 5.6 kOhm gives 20 uA at tt} 1100 -50 0 0 0.2 0.2 {}

@@ -108,7 +108,7 @@ C {lab_pin.sym} 1440 480 0 0 {name=l15_G sig_type=std_logic lab=x}
 C {lab_pin.sym} 1480 510 0 0 {name=l15_S sig_type=std_logic lab=comp}
 C {lab_pin.sym} 1480 480 0 0 {name=l15_B sig_type=std_logic lab=vss}
 T {recovery clamp, off over the range} 1520 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 200 640 0 0 {name=RZ body=vss w=1u l=60u b=0 model=rsil spiceprefix=X m=1 body=sub!}
+C {sg13g2_pr/rsil.sym} 200 640 0 0 {name=RZ body=vss w=1u l=60u b=0 model=rsil spiceprefix=X m=1}
 C {lab_pin.sym} 200 610 0 0 {name=l16_P sig_type=std_logic lab=comp}
 C {lab_pin.sym} 200 670 0 0 {name=l16_M sig_type=std_logic lab=nulling}
 T {420 Ohm moves the zero left} 260 590 0 0 0.2 0.2 {}

@@ -17,7 +17,7 @@ negative resistance of 1/(w0 C) and its Q is w0/w ("Parasitic Resistance in
 Non-Foster Circuits Caused by Current Conveyor Frequency Response", IEEE
 SoutheastCon 2014, Section II). The `zin` bench shows this on transistors: at
 tt the -45 degree point of A(s) lies at 340 MHz and Q at 30 MHz is 11.6 (worst
-over three line levels).
+over three line levels), in the sign-off run of 2026-12-23 on the schematic.
 
 ## Block diagram
 

@@ -1,7 +1,7 @@
 # Slow tail after a falling step
 
 After a full-scale falling step at tt the line kept moving by about 1.6 mV over
-100 ns (scratch line-step run of the first cut).
+100 ns (scratch line-step run of the first cut, schematic).
 
 ## Cause
 
@@ -12,5 +12,5 @@ them slowly, and the X, Z and tail currents drift with them.
 ## Fix
 
 Local 1.35 pF cap_cmim decoupling on vbp (to vdd) and vbn (to vss) inside
-`ccii`. The tail after both steps fell to 0.5 mV, constant from 10 ns to 17 ns
+`ccii`. In the same scratch run the tail after both steps fell to 0.5 mV, constant from 10 ns to 17 ns
 after the step.

@@ -3,8 +3,8 @@
 With the range moved up to 0.52 V, the first buffer (10 um PMOS follower at
 0.1 mA) put its output at 1.05 V at tt. The current source above it left
 saturation, and the spectrum at the buffer output fell to 38.5 dB while the
-hold node itself gave 47.6 dB (`sfdr` at tt, the hold node and the line
-sampled in a scratch copy of the same run).
+hold node itself gave 47.6 dB (`sfdr` at tt on the schematic, the hold node
+and the line sampled in a scratch copy of the same run).
 
 ## Cause
 

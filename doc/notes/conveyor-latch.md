@@ -1,6 +1,6 @@
 # Conveyor latched with the line high
 
-A first line-step run at tt (scratch, `nic` with the 1 kOhm pixel and 2 pF)
+A first line-step run at tt (scratch, schematic `nic` with the 1 kOhm pixel and 2 pF)
 started from an operating point with the line at 0.99 V and x at 1.19 V while
 the pixel sat at 0.52 V.
 

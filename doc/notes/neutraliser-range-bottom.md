@@ -1,7 +1,7 @@
 # Neutraliser turns positive at the bottom of the range
 
 At tt the first cut of `nic` gave -0.82 pF at 0.28 V but +2.9 pF at 0.08 V
-(zin at 10 MHz, scratch AC runs of the first sizes).
+(zin at 10 MHz, scratch AC runs of the first sizes, schematic).
 
 ## Cause
 
@@ -20,10 +20,10 @@ is a positive capacitance of g/w0, well above 1 pF at the bottom of the range.
 ## Still open
 
 - The spread of the neutralised capacitance over the range is 0.19 pF at tt
-  (`zin`, `cneg_spread_pf`), against a linearity budget of 20 fF, and Q at
+  (`zin`, `cneg_spread_pf`, sign-off run of 2026-12-23, schematic), against a linearity budget of 20 fF, and Q at
   30 MHz falls to 2.9 at ss_hot at 0.12 V.
 - The top of the moved range does not fit at ss_cold. The `window` bench there
-  gave 44 mV on the pair's tail, 28 mV on the buffer's source and a 10 mV
+  (schematic) gave 44 mV on the pair's tail, 28 mV on the buffer's source and a 10 mV
   follower offset.
 - A lasting fix needs the X and Z output conductance taken out of the copy, or
   an input stage and buffer that allow a higher range.

@@ -2,7 +2,7 @@
 
 The first switch draft drove its bottom plate to -0.30 V and the pass enable
 to -0.24 V at tt, which put 1.48 V across the enable devices, and the dummy's
-copy reached 1.59 V at ff_cold (scratch hold bench of the switch).
+copy reached 1.59 V at ff_cold (scratch hold bench of the switch, schematic).
 
 ## Cause
 

@@ -1,7 +1,7 @@
 # Switch resistance limited the spectrum at ss_cold
 
 With a 2.2 um switch, a scratch tracking run of the switch alone (64 samples,
-0.4 Vpp in bin 31) gave 58.3 dB at ss_cold, limited by the second harmonic.
+0.4 Vpp in bin 31, schematic) gave 58.3 dB at ss_cold, limited by the second harmonic.
 
 ## Cause
 
