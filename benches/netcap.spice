@@ -1,4 +1,4 @@
-* net capacitance at the sampling node in hold, at three line levels
+* net capacitance at the sampling node in hold, at five line levels
 .include spice/channel.spice
 .param level=0.32
 
@@ -23,15 +23,11 @@ xchannel col out trk vdd 0 channel
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-ac dec 50 100k 1g
-wrdata netcap.dat v(col)
-alterparam level=0.12
-reset
-ac dec 50 100k 1g
-wrdata netcap_bottom.dat v(col)
-alterparam level=0.52
-reset
-ac dec 50 100k 1g
-wrdata netcap_top.dat v(col)
+foreach point 0.32 0.12 0.52 0.22 0.42
+  alterparam level=$point
+  reset
+  ac dec 50 100k 1g
+  wrdata netcap_$point v(col)
+end
 .endc
 .end

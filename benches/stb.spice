@@ -21,7 +21,7 @@ vdrive drive 0 dc 0 ac 1
 set num_threads=1
 let pm_worst = 180
 let ugb_worst = 1e12
-foreach point 0.12 0.32 0.52
+foreach point 0.12 0.22 0.32 0.42 0.52
   alterparam level=$point
   reset
   ac dec 100 1meg 20g

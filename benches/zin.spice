@@ -1,4 +1,4 @@
-* neutraliser input impedance at three line levels
+* neutraliser input impedance at five line levels
 .param level=0.32
 
 * SUPPLY AND BIAS
@@ -17,15 +17,15 @@ xnic in x x vbn vbp vdd 0 nic
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-ac dec 50 1meg 10g
-wrdata zin.dat v(in) v(x)
-alterparam level=0.12
-reset
-ac dec 50 1meg 10g
-wrdata zin_bottom.dat v(in) v(x)
-alterparam level=0.52
-reset
-ac dec 50 1meg 10g
-wrdata zin_top.dat v(in) v(x)
+
+* LEVELS
+* The ends of the range come first after mid-range, and the level is the
+* last part of each file name.
+foreach point 0.32 0.12 0.52 0.22 0.42
+  alterparam level=$point
+  reset
+  ac dec 50 1meg 10g
+  wrdata zin_$point v(in) v(x)
+end
 .endc
 .end
