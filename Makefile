@@ -44,8 +44,12 @@ typ: all
 corners: all
 	signoff run $(CONFIG) --only spec
 
-layout pex model datasheet long:
+layout pex model datasheet:
 	@echo "make $@: not built yet, listed in signoff/pending"; exit 1
+
+# Corner crossings, once outside CI; writes doc/crossings.md
+long: all
+	tclsh long/crossings.tcl
 
 clean:
 	rm -rf build

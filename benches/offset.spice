@@ -1,5 +1,5 @@
 * column offset from the neutraliser's DC current through the pixel
-.param range_bottom=0.15 range_top=0.55
+.param range_bottom=0.12 range_top=0.52
 .csparam range_bottom={range_bottom}
 .csparam range_top={range_top}
 .include spice/channel.spice

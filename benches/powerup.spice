@@ -1,5 +1,5 @@
 * first valid sample after a supply ramp
-.param range_bottom=0.15 range_top=0.55
+.param range_bottom=0.12 range_top=0.52
 .param ramp=10u level=range_bottom
 .csparam ramp={ramp}
 .csparam level={level}
