@@ -24,6 +24,8 @@ C {ipin.sym} 100 -100 0 0 {name=p3 lab=vbp}
 C {iopin.sym} 100 -180 0 1 {name=p4 lab=vdd}
 C {iopin.sym} 100 180 0 1 {name=p5 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -100 0 0 {name=M2 w=20u l=0.5u ng=5 model=sg13_lv_pmos spiceprefix=X m=1}
-T {5 units, 0.1 mA} 380 -140 0 0 0.2 0.2 {}
+T {5 units, 0.1 mA} 440 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 60 0 0 {name=M1 w=80u l=0.13u ng=16 model=sg13_lv_pmos spiceprefix=X m=1}
-T {wide for low Vsg, keeps the source in saturation at the range top; own well} 380 80 0 0 0.2 0.2 {}
+T {wide for low Vsg, keeps the source
+in saturation at the range top;
+own well} 440 50 0 0 0.2 0.2 {}
