@@ -48,6 +48,18 @@ signoff/pending. The scratch netlists are not kept.
   unity-gain frequency to about 600 MHz and Q at 30 MHz to 13 at tt, but the
   `stb` phase margin fell below 15 degrees.
 
+## A further trial on the landed conveyor
+
+We also added the complementary NMOS pair of attempt 3 (40 um / 0.5 um, 20 uA
+tail from vbn) to the landed conveyor and ran `zin` and `stb` at 0.15 V to
+0.55 V (scratch netlists, schematic). At tt, Q at 30 MHz held from 11.3 to 15.8
+over the five levels. At ss_hot and ss_cold it fell to 4.7 and 6.3 at 0.45 V and
+collapsed at 0.55 V (0.02 and 0.88), where the PMOS pair's tail is cut off and
+the fold nodes carry the whole sink current. The phase margin fell to 41 degrees
+at ff_cold. A pair twice as wide with a 40 uA tail did no better. A
+complementary stage needs a tail that keeps the sum of the two pairs' gm and the
+fold currents constant across the crossover, which we did not build.
+
 ## Where it leaves the design
 
 The landed conveyor keeps Q at 30 MHz of 11.6 at tt with 55.6 degrees of phase
