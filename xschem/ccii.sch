@@ -4,139 +4,245 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -400 -200 0 0 {name=p1 lab=y}
-C {iopin.sym} -400 -180 0 0 {name=p2 lab=x}
-C {ipin.sym} -400 -160 0 0 {name=p3 lab=xs}
-C {iopin.sym} -400 -140 0 0 {name=p4 lab=z}
-C {ipin.sym} -400 -120 0 0 {name=p5 lab=vbn}
-C {ipin.sym} -400 -100 0 0 {name=p6 lab=vbp}
-C {iopin.sym} -400 -80 0 0 {name=p7 lab=vdd}
-C {iopin.sym} -400 -60 0 0 {name=p8 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=MT w=56u l=0.5u ng=14 model=sg13_lv_pmos spiceprefix=X m=1}
-C {lab_pin.sym} 220 30 0 0 {name=l0_D sig_type=std_logic lab=tail}
-C {lab_pin.sym} 180 0 0 0 {name=l0_G sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 220 -30 0 0 {name=l0_S sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 220 0 0 0 {name=l0_B sig_type=std_logic lab=vdd}
-T {14 units, 280 uA tail} 260 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 620 0 0 0 {name=M1 w=40u l=0.13u ng=8 model=sg13_lv_pmos spiceprefix=X m=1}
-C {lab_pin.sym} 640 30 0 0 {name=l1_D sig_type=std_logic lab=fold1}
-C {lab_pin.sym} 600 0 0 0 {name=l1_G sig_type=std_logic lab=xs}
-C {lab_pin.sym} 640 -30 0 0 {name=l1_S sig_type=std_logic lab=tail}
-C {lab_pin.sym} 640 0 0 0 {name=l1_B sig_type=std_logic lab=tail}
-T {gm 2.0 mS sets w0 with Cc, own well} 680 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 0 0 0 {name=M2 w=40u l=0.13u ng=8 model=sg13_lv_pmos spiceprefix=X m=1}
-C {lab_pin.sym} 1060 30 0 0 {name=l2_D sig_type=std_logic lab=fold2}
-C {lab_pin.sym} 1020 0 0 0 {name=l2_G sig_type=std_logic lab=y}
-C {lab_pin.sym} 1060 -30 0 0 {name=l2_S sig_type=std_logic lab=tail}
-C {lab_pin.sym} 1060 0 0 0 {name=l2_B sig_type=std_logic lab=tail}
-T {matched to M1, own well} 1100 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1460 0 0 0 {name=M3 w=108u l=1u ng=18 model=sg13_lv_nmos spiceprefix=X m=1}
-C {lab_pin.sym} 1480 -30 0 0 {name=l3_D sig_type=std_logic lab=fold1}
-C {lab_pin.sym} 1440 0 0 0 {name=l3_G sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 1480 30 0 0 {name=l3_S sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1480 0 0 0 {name=l3_B sig_type=std_logic lab=vss}
-T {270 uA sink, low Vdsat} 1520 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 160 0 0 {name=M4 w=108u l=1u ng=18 model=sg13_lv_nmos spiceprefix=X m=1}
-C {lab_pin.sym} 220 130 0 0 {name=l4_D sig_type=std_logic lab=fold2}
-C {lab_pin.sym} 180 160 0 0 {name=l4_G sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 220 190 0 0 {name=l4_S sig_type=std_logic lab=vss}
-C {lab_pin.sym} 220 160 0 0 {name=l4_B sig_type=std_logic lab=vss}
-T {matched to M3} 260 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 160 0 0 {name=M5 w=20u l=0.13u ng=4 model=sg13_lv_nmos spiceprefix=X m=1}
-C {lab_pin.sym} 640 130 0 0 {name=l5_D sig_type=std_logic lab=mirror}
-C {lab_pin.sym} 600 160 0 0 {name=l5_G sig_type=std_logic lab=vbcn}
-C {lab_pin.sym} 640 190 0 0 {name=l5_S sig_type=std_logic lab=fold1}
-C {lab_pin.sym} 640 160 0 0 {name=l5_B sig_type=std_logic lab=vss}
-T {cascode, keeps fold nodes near 0.3 V} 680 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 160 0 0 {name=M6 w=20u l=0.13u ng=4 model=sg13_lv_nmos spiceprefix=X m=1}
-C {lab_pin.sym} 1060 130 0 0 {name=l6_D sig_type=std_logic lab=comp}
-C {lab_pin.sym} 1020 160 0 0 {name=l6_G sig_type=std_logic lab=vbcn}
-C {lab_pin.sym} 1060 190 0 0 {name=l6_S sig_type=std_logic lab=fold2}
-C {lab_pin.sym} 1060 160 0 0 {name=l6_B sig_type=std_logic lab=vss}
-T {matched to M5} 1100 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1460 160 0 0 {name=M7 w=8u l=0.3u ng=4 model=sg13_lv_pmos spiceprefix=X m=1}
-C {lab_pin.sym} 1480 190 0 0 {name=l7_D sig_type=std_logic lab=mirror}
-C {lab_pin.sym} 1440 160 0 0 {name=l7_G sig_type=std_logic lab=mirror}
-C {lab_pin.sym} 1480 130 0 0 {name=l7_S sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1480 160 0 0 {name=l7_B sig_type=std_logic lab=vdd}
-T {small load keeps the mirror pole high} 1520 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 320 0 0 {name=M8 w=8u l=0.3u ng=4 model=sg13_lv_pmos spiceprefix=X m=1}
-C {lab_pin.sym} 220 350 0 0 {name=l8_D sig_type=std_logic lab=comp}
-C {lab_pin.sym} 180 320 0 0 {name=l8_G sig_type=std_logic lab=mirror}
-C {lab_pin.sym} 220 290 0 0 {name=l8_S sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 220 320 0 0 {name=l8_B sig_type=std_logic lab=vdd}
-T {matched to M7} 260 270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 620 320 0 0 {name=M9 w=4u l=0.5u ng=1 model=sg13_lv_pmos spiceprefix=X m=1}
-C {lab_pin.sym} 640 350 0 0 {name=l9_D sig_type=std_logic lab=vbcn}
-C {lab_pin.sym} 600 320 0 0 {name=l9_G sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 640 290 0 0 {name=l9_S sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 640 320 0 0 {name=l9_B sig_type=std_logic lab=vdd}
-T {one unit, 20 uA} 680 270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 320 0 0 {name=M10 w=0.5u l=1.5u ng=1 model=sg13_lv_nmos spiceprefix=X m=1}
-C {lab_pin.sym} 1060 290 0 0 {name=l10_D sig_type=std_logic lab=vbcn}
-C {lab_pin.sym} 1020 320 0 0 {name=l10_G sig_type=std_logic lab=vbcn}
-C {lab_pin.sym} 1060 350 0 0 {name=l10_S sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1060 320 0 0 {name=l10_B sig_type=std_logic lab=vss}
-T {weak diode sets vbcn near 0.83 V} 1100 270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1460 320 0 0 {name=MXP w=120u l=0.5u ng=30 model=sg13_lv_pmos spiceprefix=X m=1}
-C {lab_pin.sym} 1480 350 0 0 {name=l11_D sig_type=std_logic lab=x}
-C {lab_pin.sym} 1440 320 0 0 {name=l11_G sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 1480 290 0 0 {name=l11_S sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1480 320 0 0 {name=l11_B sig_type=std_logic lab=vdd}
-T {30 units, 0.6 mA class-A source} 1520 270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 480 0 0 {name=MXN w=160u l=0.13u ng=32 model=sg13_lv_nmos spiceprefix=X m=1}
-C {lab_pin.sym} 220 450 0 0 {name=l12_D sig_type=std_logic lab=x}
-C {lab_pin.sym} 180 480 0 0 {name=l12_G sig_type=std_logic lab=comp}
-C {lab_pin.sym} 220 510 0 0 {name=l12_S sig_type=std_logic lab=vss}
-C {lab_pin.sym} 220 480 0 0 {name=l12_B sig_type=std_logic lab=vss}
-T {wide for low Vdsat at the range bottom} 260 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 620 480 0 0 {name=MZP w=120u l=0.5u ng=30 model=sg13_lv_pmos spiceprefix=X m=1}
-C {lab_pin.sym} 640 510 0 0 {name=l13_D sig_type=std_logic lab=z}
-C {lab_pin.sym} 600 480 0 0 {name=l13_G sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 640 450 0 0 {name=l13_S sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 640 480 0 0 {name=l13_B sig_type=std_logic lab=vdd}
-T {copy of MXP} 680 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 480 0 0 {name=MZN w=160u l=0.13u ng=32 model=sg13_lv_nmos spiceprefix=X m=1}
-C {lab_pin.sym} 1060 450 0 0 {name=l14_D sig_type=std_logic lab=z}
-C {lab_pin.sym} 1020 480 0 0 {name=l14_G sig_type=std_logic lab=comp}
-C {lab_pin.sym} 1060 510 0 0 {name=l14_S sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1060 480 0 0 {name=l14_B sig_type=std_logic lab=vss}
-T {copy of MXN} 1100 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1460 480 0 0 {name=MR w=2u l=0.13u ng=1 model=sg13_lv_nmos spiceprefix=X m=1}
-C {lab_pin.sym} 1480 450 0 0 {name=l15_D sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1440 480 0 0 {name=l15_G sig_type=std_logic lab=x}
-C {lab_pin.sym} 1480 510 0 0 {name=l15_S sig_type=std_logic lab=comp}
-C {lab_pin.sym} 1480 480 0 0 {name=l15_B sig_type=std_logic lab=vss}
-T {recovery clamp, off over the range} 1520 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 200 640 0 0 {name=RZ body=vss w=1u l=60u b=0 model=rsil spiceprefix=X m=1}
-C {lab_pin.sym} 200 610 0 0 {name=l16_P sig_type=std_logic lab=comp}
-C {lab_pin.sym} 200 670 0 0 {name=l16_M sig_type=std_logic lab=nulling}
-T {420 Ohm moves the zero left} 260 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 620 640 0 0 {name=CC w=16u l=16u model=cap_cmim spiceprefix=X m=1}
-C {lab_pin.sym} 620 610 0 0 {name=l17_c0 sig_type=std_logic lab=nulling}
-C {lab_pin.sym} 620 670 0 0 {name=l17_c1 sig_type=std_logic lab=x}
-T {0.38 pF Miller, sets w0 near 2 pi 350 MHz} 680 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1040 640 0 0 {name=CP w=30u l=30u model=cap_cmim spiceprefix=X m=1}
-C {lab_pin.sym} 1040 610 0 0 {name=l18_c0 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 1040 670 0 0 {name=l18_c1 sig_type=std_logic lab=vdd}
-T {local decoupling against drain kicks} 1100 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1460 640 0 0 {name=CN w=30u l=30u model=cap_cmim spiceprefix=X m=1}
-C {lab_pin.sym} 1460 610 0 0 {name=l19_c0 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 1460 670 0 0 {name=l19_c1 sig_type=std_logic lab=vss}
-T {local decoupling against drain kicks} 1520 590 0 0 0.2 0.2 {}
-C {capa.sym} 200 800 0 0 {name=CW1 value=10f m=1}
-C {lab_pin.sym} 200 770 0 0 {name=l20_p sig_type=std_logic lab=comp}
-C {lab_pin.sym} 200 830 0 0 {name=l20_m sig_type=std_logic lab=vss}
-T {estimated wire load} 260 750 0 0 0.2 0.2 {}
-C {capa.sym} 620 800 0 0 {name=CW2 value=20f m=1}
-C {lab_pin.sym} 620 770 0 0 {name=l21_p sig_type=std_logic lab=x}
-C {lab_pin.sym} 620 830 0 0 {name=l21_m sig_type=std_logic lab=vss}
-T {estimated wire load, x to CL and Cc} 680 750 0 0 0.2 0.2 {}
-C {capa.sym} 1040 800 0 0 {name=CW3 value=5f m=1}
-C {lab_pin.sym} 1040 770 0 0 {name=l22_p sig_type=std_logic lab=fold1}
-C {lab_pin.sym} 1040 830 0 0 {name=l22_m sig_type=std_logic lab=vss}
-T {estimated wire load} 1100 750 0 0 0.2 0.2 {}
-C {capa.sym} 1460 800 0 0 {name=CW4 value=5f m=1}
-C {lab_pin.sym} 1460 770 0 0 {name=l23_p sig_type=std_logic lab=fold2}
-C {lab_pin.sym} 1460 830 0 0 {name=l23_m sig_type=std_logic lab=vss}
-T {estimated wire load} 1520 750 0 0 0.2 0.2 {}
+N -1300 -300 -1200 -300 {lab=vbp}
+N -1200 -300 -980 -300 {lab=vbp}
+N -1200 -340 -1200 -300 {lab=vbp}
+N -1200 -400 -1200 -440 {lab=vdd}
+N -940 -330 -940 -440 {lab=vdd}
+N -940 -300 -880 -300 {lab=vdd}
+N -880 -300 -880 -440 {lab=vdd}
+N -540 -330 -540 -440 {lab=vdd}
+N -540 -300 -480 -300 {lab=vdd}
+N -480 -300 -480 -440 {lab=vdd}
+N -240 -330 -240 -440 {lab=vdd}
+N -240 -300 -180 -300 {lab=vdd}
+N -180 -300 -180 -440 {lab=vdd}
+N 120 -330 120 -440 {lab=vdd}
+N 120 -300 180 -300 {lab=vdd}
+N 180 -300 180 -440 {lab=vdd}
+N 420 -270 420 -440 {lab=vdd}
+N 780 -330 780 -440 {lab=vdd}
+N 780 -300 840 -300 {lab=vdd}
+N 840 -300 840 -440 {lab=vdd}
+N 1080 -330 1080 -440 {lab=vdd}
+N 1080 -300 1140 -300 {lab=vdd}
+N 1140 -300 1140 -440 {lab=vdd}
+N -1300 -440 -1200 -440 {lab=vdd}
+N -1200 -440 -940 -440 {lab=vdd}
+N -940 -440 -880 -440 {lab=vdd}
+N -880 -440 -540 -440 {lab=vdd}
+N -540 -440 -480 -440 {lab=vdd}
+N -480 -440 -240 -440 {lab=vdd}
+N -240 -440 -180 -440 {lab=vdd}
+N -180 -440 120 -440 {lab=vdd}
+N 120 -440 180 -440 {lab=vdd}
+N 180 -440 420 -440 {lab=vdd}
+N 420 -440 780 -440 {lab=vdd}
+N 780 -440 840 -440 {lab=vdd}
+N 840 -440 1080 -440 {lab=vdd}
+N 1080 -440 1140 -440 {lab=vdd}
+N -1300 200 -1200 200 {lab=vbn}
+N -1200 200 -1200 230 {lab=vbn}
+N -1200 290 -1200 360 {lab=vss}
+N -540 230 -540 360 {lab=vss}
+N -540 200 -450 200 {lab=vss}
+N -450 200 -450 360 {lab=vss}
+N -700 120 -700 360 {lab=vss}
+N -240 -120 -150 -120 {lab=vss}
+N -150 -120 -150 200 {lab=vss}
+N -240 230 -240 360 {lab=vss}
+N -240 200 -150 200 {lab=vss}
+N -150 200 -150 360 {lab=vss}
+N -20 60 -20 360 {lab=vss}
+N 120 -120 210 -120 {lab=vss}
+N 210 -120 210 200 {lab=vss}
+N 120 230 120 360 {lab=vss}
+N 120 200 210 200 {lab=vss}
+N 210 200 210 360 {lab=vss}
+N 420 -240 330 -240 {lab=vss}
+N 330 -240 330 360 {lab=vss}
+N 560 260 560 360 {lab=vss}
+N 780 230 780 360 {lab=vss}
+N 780 200 870 200 {lab=vss}
+N 870 200 870 360 {lab=vss}
+N 1280 140 1280 360 {lab=vss}
+N 1080 230 1080 360 {lab=vss}
+N 1080 200 1170 200 {lab=vss}
+N 1170 200 1170 360 {lab=vss}
+N -1300 360 -1200 360 {lab=vss}
+N -1200 360 -700 360 {lab=vss}
+N -700 360 -540 360 {lab=vss}
+N -540 360 -450 360 {lab=vss}
+N -450 360 -240 360 {lab=vss}
+N -240 360 -150 360 {lab=vss}
+N -150 360 -20 360 {lab=vss}
+N -20 360 120 360 {lab=vss}
+N 120 360 210 360 {lab=vss}
+N 210 360 330 360 {lab=vss}
+N 330 360 560 360 {lab=vss}
+N 560 360 780 360 {lab=vss}
+N 780 360 870 360 {lab=vss}
+N 870 360 1080 360 {lab=vss}
+N 1080 360 1170 360 {lab=vss}
+N 1170 360 1280 360 {lab=vss}
+N -940 -270 -940 -200 {lab=tail}
+N -1040 -150 -1040 -200 {lab=tail}
+N -1040 -120 -980 -120 {lab=tail}
+N -980 -120 -980 -200 {lab=tail}
+N -740 -150 -740 -200 {lab=tail}
+N -740 -120 -680 -120 {lab=tail}
+N -680 -120 -680 -200 {lab=tail}
+N -1040 -200 -980 -200 {lab=tail}
+N -980 -200 -940 -200 {lab=tail}
+N -940 -200 -800 -200 {lab=tail}
+N -800 -200 -740 -200 {lab=tail}
+N -740 -200 -680 -200 {lab=tail}
+N -1300 -120 -1080 -120 {lab=xs}
+N -1300 -40 -800 -40 {lab=y}
+N -800 -40 -800 -120 {lab=y}
+N -800 -120 -780 -120 {lab=y}
+N -1040 -90 -1040 60 {lab=fold1}
+N -1040 60 -700 60 {lab=fold1}
+N -700 60 -380 60 {lab=fold1}
+N -380 60 -240 60 {lab=fold1}
+N -240 -90 -240 60 {lab=fold1}
+N -240 60 -240 170 {lab=fold1}
+N -740 -90 -740 0 {lab=fold2}
+N -740 0 -380 0 {lab=fold2}
+N -380 0 -20 0 {lab=fold2}
+N -20 0 120 0 {lab=fold2}
+N 120 -90 120 0 {lab=fold2}
+N 120 0 120 170 {lab=fold2}
+N -540 -270 -540 -230 {lab=vbcn}
+N -580 200 -600 200 {lab=vbcn}
+N -600 200 -600 130 {lab=vbcn}
+N -600 130 -540 130 {lab=vbcn}
+N -540 130 -540 170 {lab=vbcn}
+N -540 130 -540 100 {lab=vbcn}
+N -280 -300 -300 -300 {lab=mirror}
+N -300 -300 -300 -230 {lab=mirror}
+N -300 -230 -240 -230 {lab=mirror}
+N -240 -270 -240 -230 {lab=mirror}
+N -240 -230 -240 -200 {lab=mirror}
+N -240 -200 -240 -150 {lab=mirror}
+N -240 -200 0 -200 {lab=mirror}
+N 0 -200 60 -200 {lab=mirror}
+N 60 -200 60 -300 {lab=mirror}
+N 60 -300 80 -300 {lab=mirror}
+N 120 -270 120 -180 {lab=comp}
+N 120 -180 120 -150 {lab=comp}
+N 120 -180 290 -180 {lab=comp}
+N 290 -180 420 -180 {lab=comp}
+N 420 -210 420 -180 {lab=comp}
+N 420 -180 420 -120 {lab=comp}
+N 420 -120 420 110 {lab=comp}
+N 420 110 420 200 {lab=comp}
+N 420 200 560 200 {lab=comp}
+N 560 200 740 200 {lab=comp}
+N 420 -120 520 -120 {lab=comp}
+N 420 110 1020 110 {lab=comp}
+N 1020 110 1020 200 {lab=comp}
+N 1020 200 1040 200 {lab=comp}
+N 460 -240 780 -240 {lab=x}
+N 520 30 520 50 {lab=x}
+N 520 50 780 50 {lab=x}
+N 780 -270 780 -240 {lab=x}
+N 780 -240 780 50 {lab=x}
+N 780 50 780 80 {lab=x}
+N 780 80 780 170 {lab=x}
+N 780 80 1280 80 {lab=x}
+N 1280 80 1460 80 {lab=x}
+N 520 -60 520 -45 {lab=nulling}
+N 520 -45 520 -30 {lab=nulling}
+N 1080 -270 1080 -120 {lab=z}
+N 1080 -120 1080 170 {lab=z}
+N 1080 -120 1460 -120 {lab=z}
+C {ipin.sym} -1300 -40 0 0 {name=p1 lab=y}
+C {iopin.sym} 1460 80 0 0 {name=p2 lab=x}
+C {ipin.sym} -1300 -120 0 0 {name=p3 lab=xs}
+C {iopin.sym} 1460 -120 0 0 {name=p4 lab=z}
+C {ipin.sym} -1300 200 0 0 {name=p5 lab=vbn}
+C {ipin.sym} -1300 -300 0 0 {name=p6 lab=vbp}
+C {iopin.sym} -1300 -440 0 1 {name=p7 lab=vdd}
+C {iopin.sym} -1300 360 0 1 {name=p8 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} -1200 -370 2 0 {name=CP w=30u l=30u model=cap_cmim spiceprefix=X m=1}
+T {local decoupling
+against drain kicks} -1180 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -1200 260 0 0 {name=CN w=30u l=30u model=cap_cmim spiceprefix=X m=1}
+T {local decoupling
+against drain kicks} -1180 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -960 -300 0 0 {name=MT w=56u l=0.5u ng=14 model=sg13_lv_pmos spiceprefix=X m=1}
+T {14 units,
+280 uA tail} -870 -332 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1060 -120 0 0 {name=M1 w=40u l=0.13u ng=8 model=sg13_lv_pmos spiceprefix=X m=1}
+T {gm 2.0 mS sets w0
+with Cc, own well} -970 -152 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -760 -120 0 0 {name=M2 w=40u l=0.13u ng=8 model=sg13_lv_pmos spiceprefix=X m=1}
+T {matched to M1,
+own well} -670 -152 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -560 -300 0 0 {name=M9 w=4u l=0.5u ng=1 model=sg13_lv_pmos spiceprefix=X m=1}
+T {one unit, 20 uA} -470 -332 0 0 0.2 0.2 {}
+C {lab_pin.sym} -580 -300 0 0 {name=l_vbp_m580_m300 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} -540 -230 0 0 {name=l_vbcn_m540_m230 sig_type=std_logic lab=vbcn}
+C {sg13g2_pr/sg13_lv_nmos.sym} -560 200 0 0 {name=M10 w=0.5u l=1.5u ng=1 model=sg13_lv_nmos spiceprefix=X m=1}
+T {weak diode sets
+vbcn near 0.83 V} -440 168 0 0 0.2 0.2 {}
+C {lab_pin.sym} -540 100 0 0 {name=l_vbcn_m540_100 sig_type=std_logic lab=vbcn}
+C {capa.sym} -700 90 0 0 {name=CW3 value=5f m=1}
+T {estimated
+wire load} -685 130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -260 -300 0 0 {name=M7 w=8u l=0.3u ng=4 model=sg13_lv_pmos spiceprefix=X m=1}
+T {small load keeps
+the mirror pole high} -170 -332 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -260 -120 0 0 {name=M5 w=20u l=0.13u ng=4 model=sg13_lv_nmos spiceprefix=X m=1}
+T {cascode, keeps fold
+nodes near 0.3 V} -140 -152 0 0 0.2 0.2 {}
+C {lab_pin.sym} -280 -120 0 0 {name=l_vbcn_m280_m120 sig_type=std_logic lab=vbcn}
+C {sg13g2_pr/sg13_lv_nmos.sym} -260 200 0 0 {name=M3 w=108u l=1u ng=18 model=sg13_lv_nmos spiceprefix=X m=1}
+T {270 uA sink,
+low Vdsat} -140 168 0 0 0.2 0.2 {}
+C {lab_pin.sym} -280 200 0 0 {name=l_vbn_m280_200 sig_type=std_logic lab=vbn}
+C {capa.sym} -20 30 0 0 {name=CW4 value=5f m=1}
+T {estimated
+wire load} -5 70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -300 0 0 {name=M8 w=8u l=0.3u ng=4 model=sg13_lv_pmos spiceprefix=X m=1}
+T {matched to M7} 190 -332 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 -120 0 0 {name=M6 w=20u l=0.13u ng=4 model=sg13_lv_nmos spiceprefix=X m=1}
+T {matched to M5} 220 -152 0 0 0.2 0.2 {}
+C {lab_pin.sym} 80 -120 0 0 {name=l_vbcn_80_m120 sig_type=std_logic lab=vbcn}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 200 0 0 {name=M4 w=108u l=1u ng=18 model=sg13_lv_nmos spiceprefix=X m=1}
+T {matched to M3} 220 168 0 0 0.2 0.2 {}
+C {lab_pin.sym} 80 200 0 0 {name=l_vbn_80_200 sig_type=std_logic lab=vbn}
+C {sg13g2_pr/sg13_lv_nmos.sym} 440 -240 0 1 {name=MR w=2u l=0.13u ng=1 model=sg13_lv_nmos spiceprefix=X m=1}
+T {recovery clamp,
+off over the range} 470 -310 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 520 -90 0 0 {name=RZ body=vss w=1u l=60u b=0 model=rsil spiceprefix=X m=1}
+T {420 Ohm moves
+the zero left} 640 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 520 0 0 0 {name=CC w=16u l=16u model=cap_cmim spiceprefix=X m=1}
+T {0.38 pF Miller, sets
+w0 near 2 pi 350 MHz} 620 -30 0 0 0.2 0.2 {}
+C {capa.sym} 560 230 0 0 {name=CW1 value=10f m=1}
+T {estimated
+wire load} 575 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 760 -300 0 0 {name=MXP w=120u l=0.5u ng=30 model=sg13_lv_pmos spiceprefix=X m=1}
+T {30 units, 0.6 mA
+class-A source} 850 -332 0 0 0.2 0.2 {}
+C {lab_pin.sym} 740 -300 0 0 {name=l_vbp_740_m300 sig_type=std_logic lab=vbp}
+C {sg13g2_pr/sg13_lv_nmos.sym} 760 200 0 0 {name=MXN w=160u l=0.13u ng=32 model=sg13_lv_nmos spiceprefix=X m=1}
+T {wide for low Vdsat
+at the range bottom} 880 168 0 0 0.2 0.2 {}
+C {capa.sym} 1280 110 0 0 {name=CW2 value=20f m=1}
+T {estimated wire load,
+x to CL and Cc} 1295 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1060 -300 0 0 {name=MZP w=120u l=0.5u ng=30 model=sg13_lv_pmos spiceprefix=X m=1}
+T {copy of MXP} 1150 -332 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1040 -300 0 0 {name=l_vbp_1040_m300 sig_type=std_logic lab=vbp}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1060 200 0 0 {name=MZN w=160u l=0.13u ng=32 model=sg13_lv_nmos spiceprefix=X m=1}
+T {copy of MXN} 1180 168 0 0 0.2 0.2 {}
+C {lab_wire.sym} -800 -200 0 0 {name=n_tail sig_type=std_logic lab=tail}
+C {lab_wire.sym} -380 60 0 0 {name=n_fold1 sig_type=std_logic lab=fold1}
+C {lab_wire.sym} -380 0 0 0 {name=n_fold2 sig_type=std_logic lab=fold2}
+C {lab_wire.sym} 0 -200 0 0 {name=n_mirror sig_type=std_logic lab=mirror}
+C {lab_wire.sym} 290 -180 0 0 {name=n_comp sig_type=std_logic lab=comp}
+C {lab_wire.sym} 520 -45 0 0 {name=n_nulling sig_type=std_logic lab=nulling}

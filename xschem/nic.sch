@@ -4,28 +4,44 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -400 -200 0 0 {name=p1 lab=in}
-C {iopin.sym} -400 -180 0 0 {name=p2 lab=x}
-C {ipin.sym} -400 -160 0 0 {name=p3 lab=xs}
-C {ipin.sym} -400 -140 0 0 {name=p4 lab=vbn}
-C {ipin.sym} -400 -120 0 0 {name=p5 lab=vbp}
-C {iopin.sym} -400 -100 0 0 {name=p6 lab=vdd}
-C {iopin.sym} -400 -80 0 0 {name=p7 lab=vss}
-C {ccii.sym} 200 0 0 0 {name=X1}
-C {lab_pin.sym} 120 0 0 0 {name=l0_y sig_type=std_logic lab=in}
-C {lab_pin.sym} 120 20 0 0 {name=l0_x sig_type=std_logic lab=x}
-C {lab_pin.sym} 120 40 0 0 {name=l0_xs sig_type=std_logic lab=xs}
-C {lab_pin.sym} 120 60 0 0 {name=l0_z sig_type=std_logic lab=in}
-C {lab_pin.sym} 120 80 0 0 {name=l0_vbn sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 120 100 0 0 {name=l0_vbp sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 120 120 0 0 {name=l0_vdd sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 120 140 0 0 {name=l0_vss sig_type=std_logic lab=vss}
-T {Y and Z joined at the line} 260 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 620 0 0 0 {name=CL w=26u l=26u model=cap_cmim spiceprefix=X m=1}
-C {lab_pin.sym} 620 -30 0 0 {name=l1_c0 sig_type=std_logic lab=x}
-C {lab_pin.sym} 620 30 0 0 {name=l1_c1 sig_type=std_logic lab=vss}
-T {1 pF, with Cc and x parasitics about -1.1 pF at mid-range} 680 -50 0 0 0.2 0.2 {}
-C {capa.sym} 1040 0 0 0 {name=CW1 value=20f m=1}
-C {lab_pin.sym} 1040 -30 0 0 {name=l2_p sig_type=std_logic lab=in}
-C {lab_pin.sym} 1040 30 0 0 {name=l2_m sig_type=std_logic lab=vss}
-T {estimated wire load, Z and Y to the pin} 1100 -50 0 0 0.2 0.2 {}
+N -480 0 -300 0 {lab=in}
+N -300 0 -80 0 {lab=in}
+N -80 60 -300 60 {lab=in}
+N -300 60 -300 0 {lab=in}
+N -480 40 -80 40 {lab=xs}
+N -80 20 -120 20 {lab=x}
+N -120 20 -120 -100 {lab=x}
+N -120 -100 240 -100 {lab=x}
+N 240 -100 240 40 {lab=x}
+N 240 40 360 40 {lab=x}
+N 360 40 640 40 {lab=x}
+N -80 140 -120 140 {lab=vss}
+N -120 140 -120 320 {lab=vss}
+N 360 100 360 320 {lab=vss}
+N -300 120 -300 320 {lab=vss}
+N -480 320 -300 320 {lab=vss}
+N -300 320 -120 320 {lab=vss}
+N -120 320 360 320 {lab=vss}
+N -80 120 -100 120 {lab=vdd}
+N -100 120 -100 220 {lab=vdd}
+N -100 220 140 220 {lab=vdd}
+N 140 220 140 -200 {lab=vdd}
+N -480 -200 140 -200 {lab=vdd}
+C {iopin.sym} -480 0 0 1 {name=p1 lab=in}
+C {iopin.sym} 640 40 0 0 {name=p2 lab=x}
+C {ipin.sym} -480 40 0 0 {name=p3 lab=xs}
+C {ipin.sym} -480 160 0 0 {name=p4 lab=vbn}
+C {ipin.sym} -480 200 0 0 {name=p5 lab=vbp}
+C {iopin.sym} -480 -200 0 1 {name=p6 lab=vdd}
+C {iopin.sym} -480 320 0 1 {name=p7 lab=vss}
+C {ccii.sym} 0 0 0 0 {name=X1}
+T {Y and Z joined
+at the line} -290 -50 0 0 0.2 0.2 {}
+C {lab_pin.sym} -80 80 0 0 {name=l_vbn sig_type=std_logic lab=vbn}
+C {lab_pin.sym} -80 100 0 0 {name=l_vbp sig_type=std_logic lab=vbp}
+C {sg13g2_pr/cap_cmim.sym} 360 70 0 0 {name=CL w=26u l=26u model=cap_cmim spiceprefix=X m=1}
+T {1 pF, with Cc and x parasitics
+about -1.1 pF at mid-range} 440 60 0 0 0.2 0.2 {}
+C {capa.sym} -300 90 0 0 {name=CW1 value=20f m=1}
+T {estimated wire load,
+Z and Y to the pin} -285 130 0 0 0.2 0.2 {}
