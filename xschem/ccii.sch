@@ -124,19 +124,3 @@ C {sg13g2_pr/cap_cmim.sym} 1460 640 0 0 {name=CN w=30u l=30u model=cap_cmim spic
 C {lab_pin.sym} 1460 610 0 0 {name=l19_c0 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1460 670 0 0 {name=l19_c1 sig_type=std_logic lab=vss}
 T {local decoupling against drain kicks} 1520 590 0 0 0.2 0.2 {}
-C {capa.sym} 200 800 0 0 {name=CW1 value=10f m=1}
-C {lab_pin.sym} 200 770 0 0 {name=l20_p sig_type=std_logic lab=comp}
-C {lab_pin.sym} 200 830 0 0 {name=l20_m sig_type=std_logic lab=vss}
-T {estimated wire load} 260 750 0 0 0.2 0.2 {}
-C {capa.sym} 620 800 0 0 {name=CW2 value=20f m=1}
-C {lab_pin.sym} 620 770 0 0 {name=l21_p sig_type=std_logic lab=x}
-C {lab_pin.sym} 620 830 0 0 {name=l21_m sig_type=std_logic lab=vss}
-T {estimated wire load, x to CL and Cc} 680 750 0 0 0.2 0.2 {}
-C {capa.sym} 1040 800 0 0 {name=CW3 value=5f m=1}
-C {lab_pin.sym} 1040 770 0 0 {name=l22_p sig_type=std_logic lab=fold1}
-C {lab_pin.sym} 1040 830 0 0 {name=l22_m sig_type=std_logic lab=vss}
-T {estimated wire load} 1100 750 0 0 0.2 0.2 {}
-C {capa.sym} 1460 800 0 0 {name=CW4 value=5f m=1}
-C {lab_pin.sym} 1460 770 0 0 {name=l23_p sig_type=std_logic lab=fold2}
-C {lab_pin.sym} 1460 830 0 0 {name=l23_m sig_type=std_logic lab=vss}
-T {estimated wire load} 1520 750 0 0 0.2 0.2 {}

@@ -25,7 +25,3 @@ C {sg13g2_pr/cap_cmim.sym} 620 0 0 0 {name=CL w=26u l=26u model=cap_cmim spicepr
 C {lab_pin.sym} 620 -30 0 0 {name=l1_c0 sig_type=std_logic lab=x}
 C {lab_pin.sym} 620 30 0 0 {name=l1_c1 sig_type=std_logic lab=vss}
 T {1 pF, with Cc and x parasitics about -1.1 pF at mid-range} 680 -50 0 0 0.2 0.2 {}
-C {capa.sym} 1040 0 0 0 {name=CW1 value=20f m=1}
-C {lab_pin.sym} 1040 -30 0 0 {name=l2_p sig_type=std_logic lab=in}
-C {lab_pin.sym} 1040 30 0 0 {name=l2_m sig_type=std_logic lab=vss}
-T {estimated wire load, Z and Y to the pin} 1100 -50 0 0 0.2 0.2 {}
