@@ -47,13 +47,11 @@ N -1200 290 -1200 360 {lab=vss}
 N -540 230 -540 360 {lab=vss}
 N -540 200 -450 200 {lab=vss}
 N -450 200 -450 360 {lab=vss}
-N -700 120 -700 360 {lab=vss}
 N -240 -120 -150 -120 {lab=vss}
 N -150 -120 -150 200 {lab=vss}
 N -240 230 -240 360 {lab=vss}
 N -240 200 -150 200 {lab=vss}
 N -150 200 -150 360 {lab=vss}
-N -20 60 -20 360 {lab=vss}
 N 120 -120 210 -120 {lab=vss}
 N 210 -120 210 200 {lab=vss}
 N 120 230 120 360 {lab=vss}
@@ -61,11 +59,9 @@ N 120 200 210 200 {lab=vss}
 N 210 200 210 360 {lab=vss}
 N 420 -240 330 -240 {lab=vss}
 N 330 -240 330 360 {lab=vss}
-N 560 260 560 360 {lab=vss}
 N 780 230 780 360 {lab=vss}
 N 780 200 870 200 {lab=vss}
 N 870 200 870 360 {lab=vss}
-N 1280 140 1280 360 {lab=vss}
 N 1080 230 1080 360 {lab=vss}
 N 1080 200 1170 200 {lab=vss}
 N 1170 200 1170 360 {lab=vss}
@@ -188,9 +184,6 @@ C {sg13g2_pr/sg13_lv_nmos.sym} -560 200 0 0 {name=M10 w=0.5u l=1.5u ng=1 model=s
 T {weak diode sets
 vbcn near 0.83 V} -440 168 0 0 0.2 0.2 {}
 C {lab_pin.sym} -540 100 0 0 {name=l_vbcn_m540_100 sig_type=std_logic lab=vbcn}
-C {capa.sym} -700 90 0 0 {name=CW3 value=5f m=1}
-T {estimated
-wire load} -685 130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -260 -300 0 0 {name=M7 w=8u l=0.3u ng=4 model=sg13_lv_pmos spiceprefix=X m=1}
 T {small load keeps
 the mirror pole high} -170 -332 0 0 0.2 0.2 {}
@@ -202,9 +195,6 @@ C {sg13g2_pr/sg13_lv_nmos.sym} -260 200 0 0 {name=M3 w=108u l=1u ng=18 model=sg1
 T {270 uA sink,
 low Vdsat} -140 168 0 0 0.2 0.2 {}
 C {lab_pin.sym} -280 200 0 0 {name=l_vbn_m280_200 sig_type=std_logic lab=vbn}
-C {capa.sym} -20 30 0 0 {name=CW4 value=5f m=1}
-T {estimated
-wire load} -5 70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -300 0 0 {name=M8 w=8u l=0.3u ng=4 model=sg13_lv_pmos spiceprefix=X m=1}
 T {matched to M7} 190 -332 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 -120 0 0 {name=M6 w=20u l=0.13u ng=4 model=sg13_lv_nmos spiceprefix=X m=1}
@@ -222,9 +212,6 @@ the zero left} 640 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 520 0 0 0 {name=CC w=16u l=16u model=cap_cmim spiceprefix=X m=1}
 T {0.38 pF Miller, sets
 w0 near 2 pi 350 MHz} 620 -30 0 0 0.2 0.2 {}
-C {capa.sym} 560 230 0 0 {name=CW1 value=10f m=1}
-T {estimated
-wire load} 575 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 760 -300 0 0 {name=MXP w=120u l=0.5u ng=30 model=sg13_lv_pmos spiceprefix=X m=1}
 T {30 units, 0.6 mA
 class-A source} 850 -332 0 0 0.2 0.2 {}
@@ -232,9 +219,6 @@ C {lab_pin.sym} 740 -300 0 0 {name=l_vbp_740_m300 sig_type=std_logic lab=vbp}
 C {sg13g2_pr/sg13_lv_nmos.sym} 760 200 0 0 {name=MXN w=160u l=0.13u ng=32 model=sg13_lv_nmos spiceprefix=X m=1}
 T {wide for low Vdsat
 at the range bottom} 880 168 0 0 0.2 0.2 {}
-C {capa.sym} 1280 110 0 0 {name=CW2 value=20f m=1}
-T {estimated wire load,
-x to CL and Cc} 1295 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1060 -300 0 0 {name=MZP w=120u l=0.5u ng=30 model=sg13_lv_pmos spiceprefix=X m=1}
 T {copy of MXP} 1150 -332 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1040 -300 0 0 {name=l_vbp_1040_m300 sig_type=std_logic lab=vbp}

@@ -18,7 +18,6 @@ N 360 40 640 40 {lab=x}
 N -80 140 -120 140 {lab=vss}
 N -120 140 -120 320 {lab=vss}
 N 360 100 360 320 {lab=vss}
-N -300 120 -300 320 {lab=vss}
 N -480 320 -300 320 {lab=vss}
 N -300 320 -120 320 {lab=vss}
 N -120 320 360 320 {lab=vss}
@@ -42,6 +41,3 @@ C {lab_pin.sym} -80 100 0 0 {name=l_vbp sig_type=std_logic lab=vbp}
 C {sg13g2_pr/cap_cmim.sym} 360 70 0 0 {name=CL w=26u l=26u model=cap_cmim spiceprefix=X m=1}
 T {1 pF, with Cc and x parasitics
 about -1.1 pF at mid-range} 440 60 0 0 0.2 0.2 {}
-C {capa.sym} -300 90 0 0 {name=CW1 value=20f m=1}
-T {estimated wire load,
-Z and Y to the pin} -285 130 0 0 0.2 0.2 {}
