@@ -11,10 +11,10 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM := mkdir -p $(HOME)/.xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	--tcl "set undo_type memory; set XSCHEM_LIBRARY_PATH $(CURDIR)/xschem:\$$XSCHEM_LIBRARY_PATH"
 
-.PHONY: all netlists rtl test meas typ corners window layout pex model datasheet long clean
+.PHONY: all netlists rtl gds test meas typ corners window layout pex model datasheet long clean
 .DELETE_ON_ERROR:
 
-all: netlists rtl
+all: netlists rtl gds
 
 include rtl/Makefile.inc
 
@@ -36,6 +36,7 @@ meas:
 
 test: all meas
 	signoff run $(CONFIG)
+	signoff run signoff/nic.toml
 
 # RUNS
 typ: all
@@ -44,8 +45,28 @@ typ: all
 corners: all
 	signoff run $(CONFIG) --only spec
 
-layout pex model datasheet:
+model datasheet:
 	@echo "make $@: not built yet, listed in signoff/pending"; exit 1
+
+# LAYOUT
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
+gds: build/layout/nic.gds
+
+build/layout/nic.gds: layout/nic.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	$(MAGIC) layout/nic.tcl
+	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
+
+layout: netlists gds
+	$(PYTHON_EXE) layout/rules.py build/layout/nic.gds nic
+	signoff run signoff/nic.toml --only drc,lvs
+
+# Re-simulates the extracted core at every corner
+pex: layout
+	signoff run signoff/nic.toml --only pex,spec
 
 # Corner crossings, once outside CI; writes doc/crossings.md
 long: all

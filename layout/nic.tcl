@@ -260,7 +260,7 @@ proc cap {side x y} {
 }
 cap 30 96 0
 cap 26 94 32
-cap 16 126 0
+cap 19 127.5 0
 cap 30 132 33
 rect metal5 80.4 15.6 107.6 18.4
 

@@ -209,9 +209,9 @@ off over the range} 470 -310 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 520 -90 0 0 {name=RZ body=vss w=1u l=60u b=0 model=rsil spiceprefix=X m=1}
 T {420 Ohm moves
 the zero left} 640 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 520 0 0 0 {name=CC w=16u l=16u model=cap_cmim spiceprefix=X m=1}
-T {0.38 pF Miller, sets
-w0 near 2 pi 350 MHz} 620 -30 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 520 0 0 0 {name=CC w=19u l=19u model=cap_cmim spiceprefix=X m=1}
+T {0.55 pF Miller, 55 deg at ff_cold
+with the drawn wiring} 620 -30 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 760 -300 0 0 {name=MXP w=120u l=0.5u ng=30 model=sg13_lv_pmos spiceprefix=X m=1}
 T {30 units, 0.6 mA
 class-A source} 850 -332 0 0 0.2 0.2 {}
