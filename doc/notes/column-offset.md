@@ -34,8 +34,10 @@ so this term alone exceeds the 3 mV of the channel's error row there.
 
 ## Fix
 
-Not made here, since `nic` is being revised. The revision's class-A sinks with
-L of at least 0.5 um and its lower stage current both act on this term. A trim
-beside the Z sink would need about 135 uA of range for 3 sigma on the first
-cut, which is no longer a small trim. The `offset` bench must be rerun on the
-revised `nic` before the trim is sized.
+Not made yet. The conveyor revision was not landed (note
+conveyor-revision-attempts), so the pull-downs stay at L = 0.13 um. On the
+landed range of 0.12 V to 0.52 V with the drawn core, the sign-off run of
+2026-12-23 gives 12.4 mV at 1 sigma over the same seeds. A trim beside the Z
+pull-down would need about 37 uA of range to cover 3 sigma, and a trim search
+to set it, neither of which is built. The row `column_offset` stays open with
+that figure.

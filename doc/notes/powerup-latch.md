@@ -20,9 +20,11 @@ pull Comp high enough to break this state. It is a DC solution as well: the
 
 ## Fix
 
-Not made here, since `nic` is being revised. The revised conveyor must keep
-control of the line above the range top at the slow corner, either through the
-complementary NMOS pair or through a clamp that raises Comp when the tail loses
-its headroom. Slowing the bias start-up so that vbp does not undershoot removes
-the trigger but not the second state. The `powerup` row runs this case at every
-corner.
+Not made yet. The conveyor revision, which was to keep control of the line
+above the range top, was not landed (note conveyor-revision-attempts). On the
+landed range (0.12 V to 0.52 V) and the drawn core the latch still appears
+after a 10 ns ramp at the slow corners: 334 mV at ss_cold with the line at
+0.52 V in the sign-off run of 2026-12-23. A clamp that raises Comp when the
+pair's tail loses its headroom is the next thing to try. Slowing the bias
+start-up so that vbp does not undershoot removes the trigger but not the
+second state.
