@@ -4,20 +4,22 @@ Atinc is the track-and-hold front end of one column of an image-sensor readout
 on IHP SG13G2. The pixel drives a column line of 2 pF through about 1 kOhm,
 which alone would take 16 ns to settle a 0.4 V step to 1 mV. A class-A CCII+
 in negative impedance converter connection, loaded by a cap_cmim, puts about
--1.1 pF on the line and cancels half of it. A bootstrapped NMOS switch samples
-the line onto a 0.5 pF hold node, and a PMOS source follower drives the column
-converter's 1 pF sampling capacitor. A small SystemVerilog sequencer makes the
-track phase from the 60 MHz chip clock, so the channel runs at 30 MS/s from a
-single 1.2 V supply.
+-1.0 pF to -1.3 pF on the line and cancels about half of it. A bootstrapped NMOS
+switch samples the line onto a 0.5 pF hold node, and a PMOS source follower at
+40 uA drives the column converter's 1 pF sampling capacitor. A small
+SystemVerilog sequencer makes the track phase from the 60 MHz chip clock, so
+the channel runs at 30 MS/s from a single 1.2 V supply. The neutraliser core
+(`nic`) is drawn, and every row runs with its extraction.
 
 The neutraliser is the technique that sets the design apart. A CCII+ with Y
 and Z joined at the line and C_L at X gives Z_IN = -Z_L (1 + jw/w0), where w0
 is the bandwidth of the conveyor's follower, so the neutraliser carries a
 negative resistance of 1/(w0 C) and its Q is w0/w ("Parasitic Resistance in
 Non-Foster Circuits Caused by Current Conveyor Frequency Response", IEEE
-SoutheastCon 2014, Section II). The `zin` bench shows this on transistors: at
-tt the -45 degree point of A(s) lies at 340 MHz and Q at 30 MHz is 11.6 (worst
-over three line levels), in the sign-off run of 2026-12-23 on the schematic.
+SoutheastCon 2014, Section II). On our transistors the relation does not hold
+yet. The row that checks it, Q at the -45 degree point of A(s), reads
+@QF45@ at tt against 0.7 to 1.4, because the Z stage's own drain capacitance
+sits on the line beside the neutraliser (doc/notes/q-at-f45.md).
 
 ## Block diagram
 
@@ -36,21 +38,25 @@ over three line levels), in the sign-off run of 2026-12-23 on the schematic.
 | block | kind | function |
 |---|---|---|
 | `bias` | xschem | beta multiplier on rsil, 20 uA reference, start-up released by vbn |
-| `ccii` | xschem | PMOS pair into a folded cascode, class-A X and Z stages at 0.6 mA, RC compensation from Comp to x, recovery clamp |
-| `nic` | xschem | `ccii` with Y and Z on the line and a 1 pF cap_cmim at x |
+| `ccii` | xschem | PMOS pair into a folded cascode, class-A X and Z stages at 0.6 mA, RC compensation from Comp to x (0.55 pF), recovery clamp |
+| `nic` | xschem, drawn | `ccii` with Y and Z on the line and a 1 pF cap_cmim at x; the drawn core (layout/nic.tcl, Magic) |
 | `switch` | xschem | bootstrapped 2.8 um NMOS, bootstrapped half-size dummy, clock buffers, 0.475 pF hold cap_cmim |
-| `buffer` | xschem | PMOS source follower at 0.1 mA, well tied to its source |
+| `buffer` | xschem | PMOS source follower at 40 uA from a low-density local mirror, well tied to its source |
 | `channel` | SPICE | joins the blocks, with estimated wire loads |
 | `th_seq` | SystemVerilog | track phase and `valid`, run in ngspice through d_cosim and Icarus |
 
-Every MOS takes its junction areas and perimeters from the kit's subcircuit,
-which computes them from w and ng when the schematic gives none. Signal nets
-carry estimated wire loads, in `ccii`, `nic` and the channel level.
+Every MOS of a schematic takes its junction areas and perimeters from the
+kit's subcircuit, which computes them from w and ng. `nic` runs from Magic's
+extraction of the drawn core (capacitance only), with its own areas and wiring.
+The nets between blocks carry estimated wire loads at the channel level. The
+schematics are drawn with wires, and doc/schematic_png.sh makes the pictures
+under doc/img.
 
-The benches that sample (`channel`, `sfdr`, `hold`, `power`) run `th_seq`
-through d_cosim. The benches that need one fixed phase or a long track
+The benches that sample (`channel`, `sfdr`, `hold`, `power`, `powerup`) run
+`th_seq` through d_cosim. The benches that need one fixed phase or a long track
 (`settle`, `bw`, `netcap`, `startup`) drive `trk` themselves through 100 Ohm
-with 100 ps edges.
+with 100 ps edges, and enter track from at least two hold phases so that the
+boost capacitor is charged.
 
 ## Ports of the channel
 
@@ -64,6 +70,21 @@ with 100 ps edges.
 The neutraliser is on whenever the channel is powered. The sequencer asserts
 `valid` only in hold phases, from the ninth period after reset on (parameter
 `WAIT`), so that the bias and the conveyor have settled.
+
+## Signal range
+
+The range is 0.12 V to 0.52 V. doc/range.md gives every device's saturation
+margin over it at each corner, in mV and in Ut, from the `window` bench. The
+landed conveyor keeps a positive margin everywhere only from about 0.15 V to
+0.37 V at the slow corners: the X and Z signal devices reach their knee at the
+bottom, and the input pair's tail leaves saturation at the top. The conveyor
+revision that was to close this was built three times and not landed
+(doc/notes/conveyor-revision-attempts.md).
+
+The column offset from the X and Z mismatch is @OFFSET@ mV at 1 sigma over the 20
+fixed seeds at tt (`offset` bench), against a 3 mV budget, so 3 sigma adds
+about @OFFSET3@ mV at both ends of the range. The trim current that would bring it
+down is not built.
 
 ## Results
 
@@ -98,25 +119,30 @@ signal range, where the X and Z pull-downs leave saturation
 
 ## Building and testing
 
-The test command is `make test`. It builds the netlists from the schematics
-and the sequencer from its RTL, runs the Tcl measurement tests, then
-`signoff run signoff/atinc.toml`. `.ci/run` installs what is missing and calls
-it.
+The test command is `make test`. It builds the netlists from the schematics,
+the sequencer from its RTL and the drawn core from its Magic script, runs the
+Tcl tests (the measurement code and the layout rule script), then
+`signoff run signoff/atinc.toml` and `signoff run signoff/nic.toml`. `.ci/run`
+installs what is missing and calls it.
 
 | target | what it does |
 |---|---|
-| `make` | netlists every block with xschem and compiles `th_seq` for d_cosim |
+| `make` | netlists every block with xschem, compiles `th_seq` for d_cosim and writes build/layout/nic.gds |
 | `make typ` | runs the whole channel at tt in ngspice (`channel` bench) |
 | `make corners` | runs every row at every corner and the mismatch samples |
 | `make window` | DC window of `nic` and `buffer` at ss_cold, tt and ff_cold |
-| `make meas` | the tcltest cases of the measurement code |
-| `make layout`, `pex`, `model`, `datasheet`, `long` | not built yet; they fail with a message |
+| `make layout` | draws `nic`, runs the project's rule script (LU.b, wide-metal spacing), then the kit's DRC and netgen LVS through signoff |
+| `make pex` | extracts the drawn core and runs its own row at every corner |
+| `make long` | the corner crossings, once, outside CI; writes doc/crossings.md, failures included |
+| `make meas` | the tcltest cases |
+| `make model`, `datasheet` | not built yet; they fail with a message |
 
 The project needs ngspice 45 with XSPICE and d_cosim, xschem, Icarus Verilog,
-Tcl 8.6 with tcllib, GNU make, the IHP SG13G2 kit under `$PDK_ROOT`, and the
-`signoff` command, the project's sign-off. Only a run whose last line reads
-SIGNOFF PASS is signed off. While open rows stand in `signoff/pending`, a run
-ends SIGNOFF OPEN.
+Magic, netgen and KLayout with its Python module ($PYTHON_EXE), Tcl 8.6 with
+tcllib, GNU make, the IHP SG13G2 kit under `$PDK_ROOT`, and the `signoff`
+command, the project's sign-off. Only a run whose last line reads SIGNOFF PASS
+is signed off. While open rows stand in `signoff/pending`, a run ends SIGNOFF
+OPEN.
 
 ## Repository
 
@@ -127,6 +153,8 @@ ends SIGNOFF OPEN.
 | `rtl/` | the sequencer |
 | `benches/` | ngspice decks, one per figure, and the sequencer's d_cosim wrapper |
 | `meas/` | Tcl measurement code run as the benches' post scripts |
-| `tests/` | tcltest cases of the measurement code; inputs in `tests/cases/` |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review table and design notes |
+| `layout/` | the Magic script of the drawn core and the project's own rule script |
+| `long/` | the crossing configuration and its script (`make long`) |
+| `tests/` | tcltest cases of the measurement code and the rule script; inputs and case generators in `tests/cases/`, planted faults in `tests/faults/` |
+| `signoff/` | sign-off configurations (`atinc`, the drawn core `nic`), the locked limits and the pending list |
+| `doc/` | design review table, signal range, crossings, design notes, and pictures under `doc/img/` |
