@@ -5,9 +5,12 @@
 vdd vdd 0 {vdd}
 
 * TRACK PHASES
-* The bench holds each track phase for 60 ns, so the settled value is taken
-* long after a slow tail would have ended. Both steps start with track.
-vtrack track 0 pwl(0 0 100n 0 100.1n {vdd} 160n {vdd} 160.1n 0 200n 0 200.1n {vdd} 260n {vdd} 260.1n 0)
+* One 30 MS/s track phase at 16.7 ns charges both boost capacitors, so the
+* measured track phases follow at least two hold phases. Each measured track
+* phase lasts 60 ns, so the settled value is taken long after a slow tail
+* would have ended. Both steps start with track.
+vtrack track 0 pwl(0 0 16.667n 0 16.767n {vdd} 33.333n {vdd} 33.433n 0
++ 100n 0 100.1n {vdd} 160n {vdd} 160.1n 0 200n 0 200.1n {vdd} 260n {vdd} 260.1n 0)
 rtrack track trk 100
 
 * PIXEL AND LINE

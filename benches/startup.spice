@@ -6,11 +6,14 @@
 vdd vdd 0 pwl(0 0 {ramp} {vdd})
 
 * CHANNEL AT REST
-* The line sits at mid-range through the pixel's 1 kOhm, the switch tracks.
+* The line sits at mid-range through the pixel's 1 kOhm. The switch holds
+* from power-up and is clocked at 30 MS/s from 28.9 us, so the currents are
+* measured over whole sample periods of normal operation. A clock through the
+* whole run would take minutes.
 vpixel pixel 0 0.32
 rpixel pixel col 1k
 cline col 0 2p
-vtrack track 0 pwl(0 0 {ramp} {vdd})
+vtrack track 0 pulse(0 {vdd} 28.9u 100p 100p 16.567n 33.333n)
 rtrack track trk 100
 cload out 0 1p
 xchannel col out trk vdd 0 channel
