@@ -274,14 +274,14 @@ C {lab_pin.sym} 200 1730 0 0 {name=l44_c0 sig_type=std_logic lab=dummy_top}
 C {lab_pin.sym} 200 1790 0 0 {name=l44_c1 sig_type=std_logic lab=dummy_bottom}
 T {100 fF, same boost ratio} 260 1710 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 1920 0 0 {name=M48 w=0.15u l=30u ng=1 model=sg13_lv_pmos spiceprefix=X m=1}
-C {lab_pin.sym} 220 1950 0 0 {name=l45_D sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 220 1950 0 0 {name=l45_D sig_type=std_logic lab=top}
 C {lab_pin.sym} 180 1920 0 0 {name=l45_G sig_type=std_logic lab=bottom}
-C {lab_pin.sym} 220 1890 0 0 {name=l45_S sig_type=std_logic lab=top}
+C {lab_pin.sym} 220 1890 0 0 {name=l45_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 220 1920 0 0 {name=l45_B sig_type=std_logic lab=top}
 T {DC level of top, under 0.3 uA in track} 260 1870 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 620 1920 0 0 {name=M58 w=0.15u l=30u ng=1 model=sg13_lv_pmos spiceprefix=X m=1}
-C {lab_pin.sym} 640 1950 0 0 {name=l46_D sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 640 1950 0 0 {name=l46_D sig_type=std_logic lab=dummy_top}
 C {lab_pin.sym} 600 1920 0 0 {name=l46_G sig_type=std_logic lab=dummy_bottom}
-C {lab_pin.sym} 640 1890 0 0 {name=l46_S sig_type=std_logic lab=dummy_top}
+C {lab_pin.sym} 640 1890 0 0 {name=l46_S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 640 1920 0 0 {name=l46_B sig_type=std_logic lab=dummy_top}
 T {DC level of dummy_top, under 0.3 uA in hold} 680 1870 0 0 0.2 0.2 {}
