@@ -259,10 +259,10 @@ proc cap {side x y} {
     place $cell $x $y
 }
 cap 30 96 0
-cap 26 94 32
+cap 24 93 33
 cap 19 127.5 0
 cap 30 132 33
-rect metal5 80.4 15.6 107.6 18.4
+rect metal5 80.4 15.6 107.6 21.0
 
 # TRUNKS AND DROPS
 # vss

@@ -38,6 +38,6 @@ T {Y and Z joined
 at the line} -290 -50 0 0 0.2 0.2 {}
 C {lab_pin.sym} -80 80 0 0 {name=l_vbn sig_type=std_logic lab=vbn}
 C {lab_pin.sym} -80 100 0 0 {name=l_vbp sig_type=std_logic lab=vbp}
-C {sg13g2_pr/cap_cmim.sym} 360 70 0 0 {name=CL w=26u l=26u model=cap_cmim spiceprefix=X m=1}
-T {1 pF, with Cc and x parasitics
-about -1.1 pF at mid-range} 440 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 360 70 0 0 {name=CL w=24u l=24u model=cap_cmim spiceprefix=X m=1}
+T {0.85 pF; with Cc and the x wiring about
+-0.9 pF, small enough to settle at ss_cold} 440 60 0 0 0.2 0.2 {}
