@@ -4,8 +4,10 @@ Design review
 The plan was reviewed before design work, and a second reading of the plan
 and the specification followed. The table keeps every finding with its
 failing case, the fix or the reason for none, and the bench or run that
-covers it. Findings P1 to P12 come from the first review and S1 to S6 from the
-second. "Open" names the later part that will cover a finding.
+covers it. Findings P1 to P12 come from the first review, S1 to S6 from the
+second, and R1 to R9 from the third, which read the first channel and the
+conveyor revision planned for the corners. "Open" names the later part that
+will cover a finding.
 
 .. list-table::
    :header-rows: 1
@@ -139,3 +141,68 @@ second. "Open" names the later part that will cover a finding.
      - ``channel`` prints the error of the second sample after a pixel
        overdriven to the supply (``recovery_mv``), judged by the project's
        row ``overdrive_recovery``.
+   * - R1
+     - The neutraliser works over half the range. Q at 30 MHz is at least 8
+       only from about 0.18 V to 0.40 V at the worst corners.
+     - blocking
+     - Held. The planned revision (long PMOS pair, cascoded PMOS X and Z
+       devices, long sinks) was built three times on scratch netlists and
+       did worse on Q at 30 MHz and on settling (notes
+       conveyor-revision-attempts and q-at-f45), so the landed conveyor
+       stays. ``zin`` in the sign-off run gives the per-level figures.
+       Still open.
+     - ``zin``, ``stb`` and ``netcap`` at five levels from 0.12 V to 0.52 V
+       at every corner; ``window`` at every corner (doc/range.md).
+   * - R2
+     - ``bw`` held ``trk`` high from time zero, so the switch was never
+       boosted and read 16.7 MHz at ss_cold.
+     - blocking
+     - @R2FIX@
+     - ``bw`` prints the switch's gate-source voltage at the measurement.
+   * - R3
+     - The bootstrap nodes float at DC, so four benches converge through the
+       transient fallback.
+     - risk
+     - @R3FIX@
+     - The sign-off run's notes.
+   * - R4
+     - The leaf schematics were grids of labelled devices.
+     - style
+     - Every leaf schematic is drawn with wires, signal left to right and
+       supplies at top and bottom. PNGs are made by doc/schematic_png.sh.
+     - Reading the PNGs under doc/img.
+   * - R5
+     - q_at_f45 reads 0.60 with no cause found.
+     - blocking
+     - Cause found: the Z stage's own drain capacitance (190 fF of 229 fF
+       of C_par against C = 1.38 pF at tt, note q-at-f45). The fix, a PMOS
+       cascode in the X and Z sources, is not built. Still open.
+     - ``zin`` at tt.
+   * - R6
+     - The 0.4 V range does not fit the revised stack at ss_cold.
+     - blocking
+     - Held for the landed conveyor too. ``window`` shows the pair's tail
+       150 mV short at 0.52 V at the slow corners, and the X and Z signal
+       devices at their knee at 0.12 V (doc/range.md). Still open.
+     - ``window`` at ss_cold and ss_hot first, then tt and ff_cold.
+   * - R7
+     - Margins at the knee cost spurs, so headroom must be counted in Ut.
+     - blocking
+     - ``window`` prints every margin in mV and in Ut at the corner. The
+       buffer was moved to 40 uA from a low-density local mirror, which
+       takes its source from -113 mV to -9 mV at ss_cold (SFDR at ss_cold
+       from 38.4 dB to 47.1 dB in a scratch run). Still open for the pair.
+     - ``window`` and ``sfdr`` at every corner.
+   * - R8
+     - The sinks' knee adds 31 fF to 67 fF at the bottom level at ss_hot.
+     - blocking
+     - Held in the landed conveyor, whose X and Z signal devices sit at the
+       bottom. ``zin`` gives the spread of the neutralised capacitance over
+       the five levels. Still open.
+     - ``zin`` ``cneg_spread_pf`` at ss_hot.
+   * - R9
+     - The SFDR allowance was spent twice.
+     - blocking
+     - One spur budget at the buffer output. The measured SFDR is still
+       below 54 dB at every corner. Still open.
+     - ``sfdr`` at every corner.

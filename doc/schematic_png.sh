@@ -1,11 +1,13 @@
 #!/bin/sh
-# Writes doc/img/NAME.png for every xschem/NAME.sch.
+# Writes doc/img/NAME.png for every xschem/NAME.sch but switch and bias,
+# which doc/schematic_png_large.sh draws through librsvg.
 set -e
 cd "$(dirname "$0")/.."
 mkdir -p "$HOME/.xschem" doc/img build/img
 
 for sch in xschem/*.sch; do
 	name=$(basename "$sch" .sch)
+	case $name in switch|bias) continue ;; esac
 	svg=build/img/$name.svg
 	xschem -q -x --rcfile "$PDK_ROOT/ihp-sg13g2/libs.tech/xschem/xschemrc" \
 		--tcl "set XSCHEM_LIBRARY_PATH $PWD/xschem:\$XSCHEM_LIBRARY_PATH; set dark_colorscheme 0" \
