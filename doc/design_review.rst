@@ -44,8 +44,10 @@ will cover a finding.
      - Class-A stages starve during a full-scale edge at ss_hot.
      - risk
      - X and Z stages at 0.6 mA.
-     - ``settle`` prints the X pull-down's smallest current
-       (``x_current_min_ua``).
+     - ``settle`` printed the X pull-down's smallest current
+       (``x_current_min_ua``) while the core was a schematic. The probe
+       reached an inner net through a controlled source, which the extracted
+       core does not keep, so it was dropped; ``settle`` at ss_hot stands in.
    * - P5
      - The load capacitor is not the neutralised capacitance, since Z also
        copies the Miller capacitor's current.
@@ -96,10 +98,11 @@ will cover a finding.
      - Only Q is judged on the extracted core, so a phase margin lost to
        layout capacitance would ship.
      - risk
-     - Not built yet. Once ``nic`` is drawn, phase margin, net capacitance
-       and every channel row run with the extracted ``nic``, and a schematic
-       ``nic`` keeps its wire loads.
-     - Drawn core (open).
+     - ``nic`` is drawn and every row of the channel runs with its
+       extraction. The phase margin fell to 42 degrees at ff_cold with the
+       drawn wiring and was restored with a larger Miller capacitor (note
+       phase-margin-drawn-core).
+     - Sign-off run on the extracted core; ``signoff/nic.toml``.
    * - S2
      - At the range bottom the X and Z pull-downs lose saturation. Z's
        conductance then sees the line while X's sees x, which lags, and this
@@ -111,8 +114,8 @@ will cover a finding.
        pull-downs widened. The spread over the range is still 0.19 pF against
        20 fF (``zin`` at tt in the sign-off run of 2026-12-23, schematic), and
        the moved top does not fit at ss_cold. Still open.
-     - ``zin``, ``netcap`` and ``stb`` report the worst of 0.12, 0.32 and
-       0.52 V; ``zin`` also prints ``cneg_spread_pf``.
+     - ``zin``, ``netcap`` and ``stb`` report the worst of five levels from
+       0.12 V to 0.52 V; ``zin`` also prints ``cneg_spread_pf``.
    * - S3
      - A series switch from Z to the line has no headroom at ss_cold.
      - blocking
@@ -122,10 +125,10 @@ will cover a finding.
    * - S4
      - The coupled-Z offset fallback cannot work at the range bottom.
      - risk
-     - Not built yet. The fallback is replaced by a small trim current beside
-       Z's source, and the remaining 3 sigma offset is added to both ends of
-       the range.
-     - Offset bench (open).
+     - The offset bench is built: 12.6 mV at 1 sigma over 20 seeds at tt.
+       The trim current beside the Z pull-down is not built (note
+       column-offset). Still open.
+     - ``offset`` (project row ``column_offset``).
    * - S5
      - Settling measured against the end-of-track value passes a channel
        with no neutralisation.
@@ -157,13 +160,22 @@ will cover a finding.
      - ``bw`` held ``trk`` high from time zero, so the switch was never
        boosted and read 16.7 MHz at ss_cold.
      - blocking
-     - @R2FIX@
+     - Fixed in the bench. ``bw`` clocks hold, track and hold before its
+       long track phase and measures each tone by its Fourier components.
+       With the switch boosted (0.96 V gate-source at ss_cold) the row still
+       misses at ss_cold, because there the neutraliser latches with the
+       line at 0.68 V and the 2 um clamp cannot release it (note
+       neutraliser-latch-ss-cold). An 8 um clamp released it in a scratch
+       copy; it is not drawn yet. Still open.
      - ``bw`` prints the switch's gate-source voltage at the measurement.
    * - R3
      - The bootstrap nodes float at DC, so four benches converge through the
        transient fallback.
      - risk
-     - @R3FIX@
+     - Long PMOS keepers (0.15 um / 30 um) from vdd to each boost top plate,
+       gate on the bottom plate, give the plates a DC level at 0.1 uA to
+       0.26 uA in operation (note switch-dc-level). ngspice also gets
+       ``itl2=500``, since the gmin steps need more than 50 iterations.
      - The sign-off run's notes.
    * - R4
      - The leaf schematics were grids of labelled devices.

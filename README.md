@@ -18,7 +18,7 @@ negative resistance of 1/(w0 C) and its Q is w0/w ("Parasitic Resistance in
 Non-Foster Circuits Caused by Current Conveyor Frequency Response", IEEE
 SoutheastCon 2014, Section II). On our transistors the relation does not hold
 yet. The row that checks it, Q at the -45 degree point of A(s), reads
-@QF45@ at tt against 0.7 to 1.4, because the Z stage's own drain capacitance
+0.44 at tt against 0.7 to 1.4, because the Z stage's own drain capacitance
 sits on the line beside the neutraliser (doc/notes/q-at-f45.md).
 
 ## Block diagram
@@ -81,41 +81,56 @@ bottom, and the input pair's tail leaves saturation at the top. The conveyor
 revision that was to close this was built three times and not landed
 (doc/notes/conveyor-revision-attempts.md).
 
-The column offset from the X and Z mismatch is @OFFSET@ mV at 1 sigma over the 20
+The column offset from the X and Z mismatch is 12.6 mV at 1 sigma over the 20
 fixed seeds at tt (`offset` bench), against a 3 mV budget, so 3 sigma adds
-about @OFFSET3@ mV at both ends of the range. The trim current that would bring it
+about 38 mV at both ends of the range. The trim current that would bring it
 down is not built.
 
 ## Results
 
-Figures from the whole `signoff run signoff/atinc.toml` of 2026-12-23, on the
-schematic netlists with estimated wire loads (no block is drawn yet). The
-corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -20 C)
-and ff_cold (1.32 V, -20 C), with the kit's worst passives at the slow corners
-and best at the fast one.
+Figures from the whole `signoff run signoff/atinc.toml` of 2026-12-24. The
+neutraliser core runs from Magic's extraction of the drawn layout (capacitance
+only); bias, switch and buffer are schematics, so signoff labels every row
+"schematic". The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold
+(1.08 V, -20 C) and ff_cold (1.32 V, -20 C), with the kit's worst passives at
+the slow corners and best at the fast one. The net capacitance row at ss_cold
+is from a `signoff sim` of the same configuration, since the whole run was
+made before `itl2=500` was added and found no operating point there.
 
 | row | specification | tt | worst corner | status |
 |---|---|---|---|---|
-| track settling, 0.4 V step | at most 15 ns | 7.53 ns | 13.63 ns (ss_cold) | met |
-| source-to-hold bandwidth | at least 90 MHz | 128.7 MHz | 16.7 MHz (ss_cold) | open |
-| neutraliser Q at 30 MHz | at least 8 | 11.6 | 2.36 (ff_cold) | open |
-| Q at the -45 degree point of A(s), tt | 0.7 to 1.4 | 0.60 | | open |
-| net capacitance in hold | at least 0.3 pF | 0.84 pF | 0.74 pF (ss_hot) | met |
-| net capacitance, 20 mismatch samples | at least 0.3 pF | 0.27 pF (sample 6) | | open |
-| follower phase margin | at least 55 deg | 55.9 deg | 49.5 deg (ff_cold) | open |
+| track settling, 0.4 V step | at most 15 ns | 11.97 ns | 11.97 ns (tt) | met |
+| source-to-hold bandwidth | at least 90 MHz | 123.8 MHz | 33.1 MHz (ss_cold) | open |
+| neutraliser Q at 30 MHz | at least 8 | 7.68 | 1.82 (ff_cold) | open |
+| Q at the -45 degree point of A(s), tt | 0.7 to 1.4 | 0.44 | | open |
+| net capacitance in hold | at least 0.3 pF | 0.90 pF | 0.84 pF (ss_cold) | met |
+| net capacitance, 20 mismatch samples | at least 0.3 pF | 0.75 pF (sample 16) | | met |
+| follower phase margin | at least 55 deg | 64.3 deg | 58.6 deg (ff_cold) | met |
 | bias start-up, current over design | at least 0.5 | 1.02 | 0.77 (ss_cold) | met |
-| SFDR at the buffer output | at least 54 dB | 47.4 dB | 38.4 dB (ss_cold) | open |
-| hold error at 85 C | at most 2 mV | 0.18 mV | 0.26 mV (ff_cold) | met |
+| SFDR at the buffer output | at least 54 dB | 44.0 dB | 40.8 dB (ss_hot) | open |
+| hold error at 85 C | at most 2 mV | 0.17 mV | 0.29 mV (ff_cold) | met |
 | power at tt | at most 3.5 mW | 2.31 mW | | met |
-| channel error, tt | at most 3 mV | 2.43 mV | | met |
-| channel error, every corner | at most 3 mV | 2.43 mV | 9.9 mV (ss_hot) | open |
-| recovery after an overdriven pixel (project row) | at most 3 mV | 0.87 mV | 5.3 mV (ss_hot) | open |
+| channel error, tt | at most 3 mV | 2.39 mV | | met |
+| channel error, every corner | at most 3 mV | 2.39 mV | 9.78 mV (ss_hot) | open |
+| recovery after an overdriven pixel (project row) | at most 3 mV | 0.77 mV | 5.18 mV (ss_hot) | open |
+| column offset, 1 sigma of 20 seeds (project row) | at most 3 mV | 12.6 mV | | open |
+| first valid sample after a supply ramp (project row) | at most 3 mV | 1.71 mV | 334 mV (ss_cold) | open |
 
-The model, the sequencer's bench and flow, the drawn core and the planted
-faults are not built yet. Every open row and part is listed with its reason in
-`signoff/pending`, which CI prints. The main open problem is the bottom of the
-signal range, where the X and Z pull-downs leave saturation
-(doc/notes/neutraliser-range-bottom.md and doc/design_review.rst).
+The drawn core on its own (`signoff run signoff/nic.toml`) passes the kit's
+KLayout DRC with no error and netgen LVS with a match, in 9,793 um2. The
+project's own rule script finds no LU.b or wide-metal spacing violation. Its Q
+row is judged on the schematic item only, because `bias` is not drawn (a
+'tool:' row in `signoff/pending`).
+
+Two planted circuit faults and one layout fault are caught: a pedestal dummy
+as wide as the switch (hold error), a bias resistor ten times too long
+(start-up), and a missing via on a fold node of the core (LVS). The crossings
+(`make long`) are in doc/crossings.md.
+
+The model, the sequencer's bench and flow and the datasheet are not built
+yet. Every open row and part is listed with its reason in `signoff/pending`,
+which CI prints. The main open problem is the range ends of the conveyor
+(doc/range.md).
 
 ## Building and testing
 

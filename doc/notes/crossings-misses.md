@@ -26,8 +26,22 @@ netlists, and the benches still use the old range (0.12 V to 0.52 V).
   sweep reaches a 0.12 V line at that corner, so the channel has a solution
   there and the failure is the bench's cold start.
 
+## Second run
+
+After the core was drawn (extracted `nic`, Miller capacitor 19 um, C_L 24 um,
+buffer at 40 uA, switch keepers), the run of 2026-12-24 in doc/crossings.md
+gives:
+
+- Phase margin 64 to 66 degrees and hold error at most 1.34 mV at every
+  crossing, so both now pass.
+- Q at 30 MHz 0.25 at ff_hot_low, 0.34 at ss_hot_bcs, 2.0 at ff_cold_wcs and
+  6.9 at ss_cold_high, still set by the range ends as at the locked corners.
+- Settling 33.7 ns at ff_hot_low, and no settled rising step at ss_hot_bcs,
+  both from the range bottom. 12.9 ns at ss_cold_high and 11.1 ns at
+  ff_cold_wcs.
+
 ## Fix
 
-None here, since `nic` and the buffer are being revised for the 0.15 V to
-0.55 V range. The crossings run again on the revision, and each miss that
-remains is listed in signoff/pending or mended and kept as a row.
+Not made. The misses share the cause of the open rows at the locked corners,
+the range ends of the landed conveyor (doc/range.md), and are listed as one
+row in signoff/pending.
