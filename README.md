@@ -88,7 +88,8 @@ down is not built.
 
 ## Results
 
-Figures from the whole `signoff run signoff/atinc.toml` of 2026-12-24. The
+Figures from the whole `signoff run signoff/atinc.toml` that `.ci/run` made on a
+clean clone on 2026-12-24 (its figures equal those of the run before it). The
 neutraliser core runs from Magic's extraction of the drawn layout (capacitance
 only); bias, switch and buffer are schematics, so signoff labels every row
 "schematic". The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold
