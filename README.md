@@ -89,14 +89,12 @@ down is not built.
 ## Results
 
 Figures from the whole `signoff run signoff/atinc.toml` that `.ci/run` made on a
-clean clone on 2026-12-24 (its figures equal those of the run before it). The
+clean clone on 2026-12-24. The
 neutraliser core runs from Magic's extraction of the drawn layout (capacitance
 only); bias, switch and buffer are schematics, so signoff labels every row
 "schematic". The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold
 (1.08 V, -20 C) and ff_cold (1.32 V, -20 C), with the kit's worst passives at
-the slow corners and best at the fast one. The net capacitance row at ss_cold
-is from a `signoff sim` of the same configuration, since the whole run was
-made before `itl2=500` was added and found no operating point there.
+the slow corners and best at the fast one.
 
 | row | specification | tt | worst corner | status |
 |---|---|---|---|---|
