@@ -1,0 +1,38 @@
+# Source-to-hold bandwidth of the channel model against the transistors, at
+# the corner that signoff gives, both from the tones of the bw bench.
+source [file join [file dirname [file normalize [info script]]] model.tcl]
+
+measure::main model {
+    set folder [model::environment SIGNOFF_DIR]
+    set parameters [model::fit [file join $folder fit]]
+
+    # TRANSISTORS
+    set channel [file join $folder channel]
+    model::run_deck benches/bw.spice $channel
+    set channel_mhz [measure::bandwidth_mhz $channel/bw.dat [measure::read_rows $channel/bw.dat 3]]
+
+    # MODEL
+    set simulation [file join $folder model]
+    file mkdir $simulation
+    model::compile $simulation/bandwidth.vvp bandwidth_tb $parameters {model/atinc_model.sv model/bandwidth_tb.sv}
+    file delete $simulation/bw.dat
+    foreach tone {10e6 30e6 60e6 90e6 120e6 160e6 220e6 300e6} {
+        if {[catch {exec vvp -n $simulation/bandwidth.vvp +frequency=$tone +out=$simulation/bw.dat} message]} {
+            error "model tone $tone Hz failed: $message"
+        }
+    }
+    set model_mhz [measure::bandwidth_mhz $simulation/bw.dat [measure::read_rows $simulation/bw.dat 3]]
+
+    # FIGURES
+    measure::report c_neutral_pf {expr {[dict get $parameters C_NEUTRAL] * 1e12}}
+    measure::report f0_mhz {expr {[dict get $parameters F0] / 1e6}}
+    measure::report c_line_pf {expr {[dict get $parameters C_LINE] * 1e12}}
+    measure::report r_on_ohm {dict get $parameters R_ON}
+    measure::report c_hold_pf {expr {[dict get $parameters C_HOLD] * 1e12}}
+    measure::report pedestal_mv {expr {[dict get $parameters PEDESTAL] * 1e3}}
+    measure::report buffer_gain {dict get $parameters GAIN}
+    measure::report buffer_offset_mv {expr {[dict get $parameters OFFSET] * 1e3}}
+    measure::report bw_channel_mhz {set channel_mhz}
+    measure::report bw_model_mhz {set model_mhz}
+    measure::report bw_err_pct {expr {100 * abs($model_mhz - $channel_mhz) / $channel_mhz}}
+}
