@@ -505,5 +505,80 @@ test bw-2.4 {garbled and missing files} -body {
         [lrange [run bw [file join $scratch none.dat]] 0 1]
 } -result {{1 {}} {1 {}}}
 
+# NOISE
+# A raw file of flat densities from 0 to 1 GHz, so each device's noise is its
+# density times the square root of 1 GHz.
+proc noise_case {folder densities {total {}}} {
+    set frequencies {0 250e6 500e6 750e6 1e9}
+    set names [concat frequency [dict keys $densities]]
+    set lines [list "Title: noise case" "Plotname: Noise Spectral Density Curves" "Flags: real" \
+        "No. Variables: [llength $names]" "No. Points: [llength $frequencies]" Variables:]
+    set index 0
+    foreach name $names {
+        lappend lines "\t$index\t$name\tvoltage-density"
+        incr index
+    }
+    lappend lines Values:
+    set point 0
+    foreach frequency $frequencies {
+        lappend lines " $point\t$frequency"
+        dict for {name density} $densities {
+            lappend lines "\t$density"
+        }
+        incr point
+    }
+    file mkdir [file join $::scratch $folder]
+    write_case [file join $folder spectrum.raw] $lines
+
+    if {$total eq ""} {
+        set sum 0.0
+        dict for {name density} $densities {
+            if {$name eq "onoise_spectrum"} {
+                set total [expr {$density * sqrt(1e9)}]
+            }
+        }
+    }
+    write_case [file join $folder noise.raw] [list "Title: noise case" "Plotname: Integrated Noise" \
+        "Flags: real" "No. Variables: 1" "No. Points: 1" Variables: "\t0\tv(onoise_total)\tvoltage" \
+        Values: " 0\t$total"]
+    file join $::scratch $folder
+}
+
+set noise_densities {
+    onoise_spectrum 5e-9
+    onoise_n.xchannel.xnic.x1.nsg13_lv_nmos 4e-9
+    onoise_n.xchannel.xnic.x1.nsg13_lv_nmos_flicker 3e-9
+    onoise_n.xchannel.xnic.x1.nsg13_lv_nmos_idid 1e-6
+    onoise_n.xchannel.xbias.xr1.nr1 2e-9
+    {onoise_n.xchannel.xbias.xr1.nr1_body thermal noise} 2e-9
+    onoise_n.xchannel.xswitch.xm30.nsg13_lv_nmos 1e-9
+    onoise_n.xchannel.xbuffer.xm1.nsg13_lv_pmos 1e-9
+    onoise_rpixel 1e-9
+    onoise_rpixel_thermal 1e-9
+}
+
+test noise-1.1 {flat densities, parts of a device not counted again} -body {
+    set result [run noise [noise_case noise_flat $noise_densities]]
+    set root [expr {sqrt(1e9) * 1e6}]
+    list [lindex $result 0] [near [figure $result hold_noise_uv] [expr {5e-9 * $root}] 1e-6] \
+        [near [figure $result nic_noise_uv] [expr {4e-9 * $root}] 1e-6] \
+        [near [figure $result bias_noise_uv] [expr {2e-9 * $root}] 1e-6] \
+        [near [figure $result rsil_noise_uv] [expr {2e-9 * $root}] 1e-6] \
+        [near [figure $result pixel_noise_uv] [expr {1e-9 * $root}] 1e-6]
+} -result {0 ok ok ok ok ok}
+
+test noise-2.1 {integral against ngspice's total} -body {
+    lrange [run noise [noise_case noise_total $noise_densities 1e-3]] 0 1
+} -result {1 {}}
+
+test noise-2.2 {silent rsil} -body {
+    set silent [dict replace $noise_densities onoise_n.xchannel.xbias.xr1.nr1 0]
+    lindex [run noise [noise_case noise_silent $silent]] 0
+} -result 1
+
+test noise-2.3 {missing files} -body {
+    lrange [run noise [file join $scratch none]] 0 1
+} -result {1 {}}
+
 file delete -force $scratch
 cleanupTests
