@@ -1,5 +1,6 @@
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
+export FLOW_HOME ?= /opt/orfs/flow
 
 CONFIG := signoff/atinc.toml
 BLOCKS := bias ccii nic switch buffer
@@ -11,7 +12,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM := mkdir -p $(HOME)/.xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	--tcl "set undo_type memory; set XSCHEM_LIBRARY_PATH $(CURDIR)/xschem:\$$XSCHEM_LIBRARY_PATH"
 
-.PHONY: all netlists rtl gds test meas typ corners window layout pex model datasheet long clean
+.PHONY: all netlists rtl flow gds test meas typ corners window layout pex model datasheet long clean
 .DELETE_ON_ERROR:
 
 all: netlists rtl gds
@@ -29,6 +30,10 @@ build/xschem/%.spice: xschem/%.sch
 build/xschem/nic.spice: xschem/ccii.sch xschem/ccii.sym
 
 rtl: build/rtl/th_seq.vvp
+
+# Stock ORFS run of th_seq, then its slack and violations
+flow:
+	SIGNOFF_DIR=$(CURDIR)/build/flow bash flow/run.sh
 
 # TESTS
 meas:
