@@ -126,8 +126,9 @@ as wide as the switch (hold error), a bias resistor ten times too long
 (start-up), and a missing via on a fold node of the core (LVS). The crossings
 (`make long`) are in doc/crossings.md.
 
-The model, the sequencer's bench and flow and the datasheet are not built
-yet. Every open row and part is listed with its reason in `signoff/pending`,
+The sequencer runs through the stock OpenROAD flow with a worst slack of
+0.1009 ns (hold at the fast corner) and no routing or antenna violation. The
+model, the sequencer's bench and the datasheet are not built yet. Every open row and part is listed with its reason in `signoff/pending`,
 which CI prints. The main open problem is the range ends of the conveyor
 (doc/range.md).
 
@@ -149,11 +150,13 @@ installs what is missing and calls it.
 | `make pex` | extracts the drawn core and runs its own row at every corner |
 | `make long` | the corner crossings, once, outside CI; writes doc/crossings.md, failures included |
 | `make meas` | the tcltest cases |
+| `make flow` | runs `th_seq` through the stock ORFS flow into build/flow and prints its slack and violations |
 | `make model`, `datasheet` | not built yet; they fail with a message |
 
 The project needs ngspice 45 with XSPICE and d_cosim, xschem, Icarus Verilog,
 Magic, netgen and KLayout with its Python module ($PYTHON_EXE), Tcl 8.6 with
-tcllib, GNU make, the IHP SG13G2 kit under `$PDK_ROOT`, and the `signoff`
+tcllib, GNU make, the IHP SG13G2 kit under `$PDK_ROOT`, OpenROAD, Yosys and the
+OpenROAD flow scripts under `$FLOW_HOME`, and the `signoff`
 command, the project's sign-off. Only a run whose last line reads SIGNOFF PASS
 is signed off. While open rows stand in `signoff/pending`, a run ends SIGNOFF
 OPEN.
@@ -165,6 +168,7 @@ OPEN.
 | `xschem/` | leaf schematics and the symbols that a parent or the netlister needs |
 | `spice/` | the channel level |
 | `rtl/` | the sequencer |
+| `flow/` | the sequencer's ORFS configuration, its SDC and the flow script |
 | `benches/` | ngspice decks, one per figure, and the sequencer's d_cosim wrapper |
 | `meas/` | Tcl measurement code run as the benches' post scripts |
 | `layout/` | the Magic script of the drawn core and the project's own rule script |
