@@ -337,8 +337,8 @@ proc measure::net_capacitance_pf {frequencies voltage low high} {
 
 # SAMPLED SIGNAL
 
-# Returns the SFDR in dB and the fundamental's bin.
-proc measure::sfdr {values} {
+# One-sided power of bins 1 to N/2 of a record, the Nyquist bin counted once.
+proc measure::power_spectrum {values} {
     set count [llength $values]
     if {$count < 16} {
         error "$count samples, at least 16 needed"
@@ -351,7 +351,6 @@ proc measure::sfdr {values} {
         lappend sines [expr {sin($step * $index)}]
     }
 
-    # one-sided power, Nyquist bin counted once
     set powers {}
     for {set bin 1} {$bin <= $count / 2} {incr bin} {
         set re 0.0
@@ -366,7 +365,12 @@ proc measure::sfdr {values} {
         set weight [expr {2 * $bin == $count ? 1.0 : 4.0}]
         lappend powers [expr {$weight * ($re * $re + $im * $im) / (double($count) * $count)}]
     }
+    return $powers
+}
 
+# Returns the SFDR in dB and the fundamental's bin.
+proc measure::sfdr {values} {
+    set powers [power_spectrum $values]
     set fundamental [lsearch -exact -real $powers [tcl::mathfunc::max {*}$powers]]
     set signal [lindex $powers $fundamental]
     set spur [tcl::mathfunc::max {*}[lreplace $powers $fundamental $fundamental]]

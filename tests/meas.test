@@ -335,6 +335,19 @@ test sfdr-1.5 {record length that is not a power of two} -body {
     list [lindex $result 0] [near [figure $result sfdr_db] 48 1e-4] [figure $result fund_bin]
 } -result {0 ok 3}
 
+test spectrum-1.1 {each tone's squared amplitude at its own bin, the Nyquist bin counted once} -body {
+    set values {}
+    for {set sample 0} {$sample < 64} {incr sample} {
+        lappend values [expr {0.3 + 0.2 * cos(2 * $pi * 5 * $sample / 64 + 0.4) + 0.02 * cos(2 * $pi * 11 * $sample / 64) + 0.01 * cos($pi * $sample)}]
+    }
+    set child [interp create]
+    $child eval [list source [file join $root meas measure.tcl]]
+    set powers [$child eval [list measure::power_spectrum $values]]
+    interp delete $child
+    list [llength $powers] [near [lindex $powers 4] 0.04 1e-9] [near [lindex $powers 10] 4e-4 1e-9] \
+        [near [lindex $powers 31] 1e-4 1e-9] [expr {[lindex $powers 5] < 1e-20}]
+} -result {32 ok ok ok 1}
+
 test sfdr-2.1 {fewer than 16 samples} -body {
     lrange [run sfdr [file join $cases sfdr_short.dat]] 0 1
 } -result {1 {}}
