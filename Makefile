@@ -35,6 +35,9 @@ meas:
 	tclsh tests/all.tcl
 
 test: all meas
+	@mkdir -p build/signoff
+	commit=$$(git describe --always --dirty) && \
+	printf 'date %s\ncommit %s\n' "$$(date -u '+%Y-%m-%d %H:%M:%S UTC')" "$$commit" > build/signoff/run.txt
 	signoff run $(CONFIG)
 	signoff run signoff/nic.toml
 
@@ -45,8 +48,19 @@ typ: all
 corners: all
 	signoff run $(CONFIG) --only spec
 
-model datasheet:
+model:
 	@echo "make $@: not built yet, listed in signoff/pending"; exit 1
+
+# DATASHEET
+# Reads the last sign-off run and runs nothing. The stamp defaults to
+# run.txt beside the run folder.
+RUN ?= build/signoff/atinc
+STAMP ?=
+LONG ?= doc/long.csv
+NOISE ?= build/noise/spec/noise/tt/run.log
+
+datasheet:
+	tclsh doc/datasheet.tcl -config $(CONFIG) -run $(RUN) -long $(LONG) -noise $(NOISE) $(if $(STAMP),-stamp $(STAMP))
 
 # LAYOUT
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
