@@ -672,7 +672,7 @@ set range_low [tcl::mathfunc::min {*}$levels]
 set range_high [tcl::mathfunc::max {*}$levels]
 set range_mid [lindex $levels 0]
 
-# PORTS
+# PORT NAMES
 set channel_text [slurp spice/channel.spice "channel netlist"]
 if {![regexp -line {^\.subckt\s+channel\s+(.+)$} $channel_text -> channel_ports]} {
     fail "spice/channel.spice has no subcircuit channel"
@@ -706,7 +706,7 @@ if {[lsort [dict keys $sequencer_ports]] ne [lsort [dict keys $sequencer_functio
     fail "the port table lists [dict keys $sequencer_functions], rtl/th_seq.sv has [dict keys $sequencer_ports]"
 }
 
-# LINE CAPACITANCE
+# LINE CAPACITANCE INPUT
 set long_text [slurp $long "line capacitance table of make long"]
 set long_lines [split [string trim $long_text] \n]
 if {![string match #* [lindex $long_lines 0]]} {
@@ -734,7 +734,7 @@ if {![measure::number $line_cap_value] || $line_cap_value <= 0} {
     fail "$long: min_line_cap_pf '$line_cap_value' is not a positive number"
 }
 
-# NOISE
+# NOISE INPUT
 set noise_text [slurp $noise "log of the noise bench"]
 set noise_figures {}
 foreach name {hold_noise_uv ktc_uv} {
@@ -792,7 +792,7 @@ if {[auto_execok gnuplot] eq {}} {
 need $plot_script "gnuplot script"
 file mkdir $work
 
-# PLOTS
+# PLOT HELPERS
 proc gp_string {text} {
     return "'[string map {' ''} $text]'"
 }
