@@ -62,7 +62,7 @@ model:
 RUN ?= build/signoff/atinc
 STAMP ?=
 LONG ?= doc/long.csv
-NOISE ?= build/noise/spec/noise/tt/run.log
+NOISE ?= build/noise/spec/noise/tt/post.log
 
 datasheet:
 	tclsh doc/datasheet.tcl -config $(CONFIG) -run $(RUN) -long $(LONG) -noise $(NOISE) $(if $(STAMP),-stamp $(STAMP))

@@ -13,7 +13,7 @@ proc fail {message} {
 
 # ARGUMENTS
 set options [dict create -config signoff/atinc.toml -run build/signoff/atinc -stamp {} \
-    -long doc/long.csv -noise build/noise/spec/noise/tt/run.log -pending signoff/pending]
+    -long doc/long.csv -noise build/noise/spec/noise/tt/post.log -pending signoff/pending]
 if {[llength $argv] % 2} {
     fail "expected pairs of -option value, got: $argv"
 }
@@ -737,7 +737,7 @@ if {![measure::number $line_cap_value] || $line_cap_value <= 0} {
 # NOISE INPUT
 set noise_text [slurp $noise "log of the noise bench"]
 set noise_figures {}
-foreach name {hold_noise_uv ktc_uv} {
+foreach name {hold_noise_uv pixel_noise_uv nic_noise_uv bias_noise_uv switch_noise_uv buffer_noise_uv rsil_noise_uv} {
     set found [regexp -all -inline -line "^\\s*$name\\s*=\\s*(\\S+)\\s*\$" $noise_text]
     if {[llength $found] != 2} {
         fail "$noise: expected one line '$name = number', found [expr {[llength $found] / 2}]"
@@ -1157,11 +1157,25 @@ para "The neutraliser places a negative capacitance on the line, so a line that 
 # NOISE
 lappend lines "## Noise" ""
 para "ngspice has no periodic noise analysis, and its devices are silent in transient." \
-    "The noise of the sampled signal is therefore an estimate from .noise, the rms noise at the hold node with the channel in track at $noise_corner, given beside the kT/C noise of the hold node." \
-    "We read both figures from $noise, dated $noise_day."
-table {quantity value unit} [list \
-    [list "hold node noise in track, rms, estimate from .noise" [figure_text [dict get $noise_figures hold_noise_uv]] uV] \
-    [list "kT/C of the hold node, rms" [figure_text [dict get $noise_figures ktc_uv]] uV]]
+    "The noise of the sampled signal is therefore an estimate from .noise: the rms noise at the hold node with the channel in track at $noise_corner, integrated from 1 kHz to 20 GHz, with the share of each block." \
+    "The .noise operating point holds trk high, so the switch is on but not boosted." \
+    "We read the figures from $noise, dated $noise_day."
+table {source "rms noise at the hold node, estimate from .noise" unit} [list \
+    [list "whole channel" [figure_text [dict get $noise_figures hold_noise_uv]] uV] \
+    [list "neutraliser (nic)" [figure_text [dict get $noise_figures nic_noise_uv]] uV] \
+    [list "pixel source resistance" [figure_text [dict get $noise_figures pixel_noise_uv]] uV] \
+    [list "switch" [figure_text [dict get $noise_figures switch_noise_uv]] uV] \
+    [list "bias" [figure_text [dict get $noise_figures bias_noise_uv]] uV] \
+    [list "buffer" [figure_text [dict get $noise_figures buffer_noise_uv]] uV] \
+    [list "rsil resistors (bias and nic)" [figure_text [dict get $noise_figures rsil_noise_uv]] uV]]
+set largest [lindex [lsort -real -decreasing -stride 2 -index 1 [list \
+    "the neutraliser" [dict get $noise_figures nic_noise_uv] \
+    "the pixel source resistance" [dict get $noise_figures pixel_noise_uv] \
+    "the switch" [dict get $noise_figures switch_noise_uv] \
+    "the bias" [dict get $noise_figures bias_noise_uv] \
+    "the buffer" [dict get $noise_figures buffer_noise_uv]]] 0]
+para "The largest share is that of $largest." \
+    "The rsil resistors make noise in this run (the bench fails if they are silent), so the kit's resistor noise is included."
 
 # KNOWN LIMITS
 lappend lines "## Known limits" ""
