@@ -12,7 +12,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM := mkdir -p $(HOME)/.xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	--tcl "set undo_type memory; set XSCHEM_LIBRARY_PATH $(CURDIR)/xschem:\$$XSCHEM_LIBRARY_PATH"
 
-.PHONY: all netlists rtl flow gds test meas typ corners window layout pex model datasheet long clean
+.PHONY: all netlists rtl flow gds test meas typ corners window layout pex model noise datasheet long clean
 .DELETE_ON_ERROR:
 
 all: netlists rtl gds
@@ -53,8 +53,23 @@ typ: all
 corners: all
 	signoff run $(CONFIG) --only spec
 
-model:
-	@echo "make $@: not built yet, listed in signoff/pending"; exit 1
+# MODEL
+# Fits and checks the model at every corner, one run each, and writes doc/model.md
+MODEL_CORNERS := tt ss_hot ss_cold ff_cold
+
+model: all
+	rm -rf build/model
+	mkdir -p build/model
+	for corner in $(MODEL_CORNERS); do \
+	  signoff sim $(CONFIG) model --corner $$corner --out build/model/$$corner > build/model/$$corner.txt 2>&1 & \
+	done; wait
+	tclsh model/table.tcl build/model $(MODEL_CORNERS) > build/model/model.md
+	mv build/model/model.md doc/model.md
+	cat doc/model.md
+
+# Noise estimate at tt from .noise, for the datasheet
+noise: all
+	signoff sim $(CONFIG) noise --corner tt --out build/noise
 
 # DATASHEET
 # Reads the last sign-off run and runs nothing. The stamp defaults to

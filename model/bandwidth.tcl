@@ -2,9 +2,25 @@
 # the corner that signoff gives, both from the tones of the bw bench.
 source [file join [file dirname [file normalize [info script]]] model.tcl]
 
+# The tones of the bw bench's own loop
+proc bench_tones {} {
+    set channel [open [file join $model::root benches bw.spice]]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line {^foreach tone (.+)$} $text -> tones] || [llength $tones] < 3} {
+        error "benches/bw.spice has no loop over tones"
+    }
+    return $tones
+}
+
 measure::main model {
     set folder [model::environment SIGNOFF_DIR]
     set parameters [model::fit [file join $folder fit]]
+    set channel [open [file join $folder parameters.txt] w]
+    dict for {name value} $parameters {
+        puts $channel "$name $value"
+    }
+    close $channel
 
     # TRANSISTORS
     set channel [file join $folder channel]
@@ -16,7 +32,7 @@ measure::main model {
     file mkdir $simulation
     model::compile $simulation/bandwidth.vvp bandwidth_tb $parameters {model/atinc_model.sv model/bandwidth_tb.sv}
     file delete $simulation/bw.dat
-    foreach tone {10e6 30e6 60e6 90e6 120e6 160e6 220e6 300e6} {
+    foreach tone [bench_tones] {
         if {[catch {exec vvp -n $simulation/bandwidth.vvp +frequency=$tone +out=$simulation/bw.dat} message]} {
             error "model tone $tone Hz failed: $message"
         }

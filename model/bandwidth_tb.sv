@@ -2,15 +2,6 @@
 `timescale 1ns / 1fs
 
 module bandwidth_tb #(
-    parameter real R_SOURCE  = 0.0,
-    parameter real C_LINE    = 0.0,
-    parameter real C_NEUTRAL = 0.0,
-    parameter real F0        = 0.0,
-    parameter real R_ON      = 0.0,
-    parameter real C_HOLD    = 0.0,
-    parameter real PEDESTAL  = 0.0,
-    parameter real GAIN      = 0.0,
-    parameter real OFFSET    = 0.0,
     parameter real LEVEL     = 0.32,  // tone centre, V
     parameter real AMPLITUDE = 0.02   // tone peak, V
 );
@@ -21,10 +12,10 @@ module bandwidth_tb #(
   real  source, col, hold, out;
   logic trk;
 
+  // The fit writes the parameter list of the corner.
   atinc_model #(
-      .STEP_NS(STEP_NS), .R_SOURCE(R_SOURCE), .C_LINE(C_LINE), .C_NEUTRAL(C_NEUTRAL),
-      .F0(F0), .R_ON(R_ON), .C_HOLD(C_HOLD), .PEDESTAL(PEDESTAL), .GAIN(GAIN),
-      .OFFSET(OFFSET)
+      .STEP_NS(STEP_NS),
+`include "atinc_parameters.svh"
   ) channel (
       .source(source), .trk(trk), .col(col), .hold(hold), .out(out)
   );

@@ -11,11 +11,12 @@ cload out 0 1p
 .control
 set num_threads=1
 
-* Gain over the middle half of the range, offset at its centre.
-dc vhold 0.22 0.42 0.1
-let gain = (v(out)[2] - v(out)[0])/0.2
-let offset = v(out)[1] - gain*0.32
-echo "gain = $&gain"
-echo "offset = $&offset"
+* LEVELS
+foreach point 0.12 0.22 0.32 0.42 0.52
+  alter vhold $point
+  op
+  let output = v(out)
+  echo "out_at_$point = $&output"
+end
 .endc
 .end

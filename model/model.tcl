@@ -4,7 +4,6 @@ source [file join [file dirname [file normalize [info script]]] .. meas measure.
 
 namespace eval model {
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    variable names {R_SOURCE C_LINE C_NEUTRAL F0 R_ON C_HOLD PEDESTAL GAIN OFFSET}
 }
 
 proc model::environment {name} {
@@ -95,39 +94,119 @@ proc model::figures {text names deck} {
     return $values
 }
 
+# LEVELS
+# The levels of a fit deck's own loop
+proc model::levels {deck} {
+    variable root
+    set channel [open [file join $root $deck]]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line {^foreach point (.+)$} $text -> points] || [llength $points] < 3} {
+        error "$deck has no loop over at least three levels"
+    }
+    return $points
+}
+
+# Figures printed as NAME_at_LEVEL, one list over the levels.
+proc model::over_levels {text name levels deck} {
+    lmap level $levels {dict get [figures $text [list ${name}_at_$level] $deck] ${name}_at_$level}
+}
+
+# Least-squares quadratic about the centre level: value, slope, curvature.
+proc model::quadratic {levels values centre} {
+    set sums [lrepeat 5 0.0]
+    set moments [lrepeat 3 0.0]
+    foreach level $levels value $values {
+        set offset [expr {$level - $centre}]
+        for {set power 0} {$power < 5} {incr power} {
+            lset sums $power [expr {[lindex $sums $power] + $offset ** $power}]
+        }
+        for {set power 0} {$power < 3} {incr power} {
+            lset moments $power [expr {[lindex $moments $power] + $value * $offset ** $power}]
+        }
+    }
+    set matrix [lmap row {0 1 2} {lmap column {0 1 2} {lindex $sums [expr {$row + $column}]}}]
+    solve3 $matrix $moments
+}
+
+# Cramer's rule on a 3x3 system
+proc model::solve3 {matrix vector} {
+    set determinant [determinant3 $matrix]
+    if {abs($determinant) < 1e-30} {
+        error "singular fit"
+    }
+    lmap column {0 1 2} {
+        set replaced [lmap row {0 1 2} {lreplace [lindex $matrix $row] $column $column [lindex $vector $row]}]
+        expr {[determinant3 $replaced] / $determinant}
+    }
+}
+
+proc model::determinant3 {m} {
+    lassign [lindex $m 0] a b c
+    lassign [lindex $m 1] d e f
+    lassign [lindex $m 2] g h i
+    expr {$a * ($e * $i - $f * $h) - $b * ($d * $i - $f * $g) + $c * ($d * $h - $e * $g)}
+}
+
 # PARAMETERS
 # The line and source are the bench's, the wiring is the channel level's
-# estimate, and the rest comes from the block runs at this corner.
+# estimate, and the rest comes from the block runs at this corner, at the
+# levels of each deck's loop.
 proc model::fit {folder} {
-    set neutraliser [figures [run_deck model/nic_fit.spice $folder] {c_neutral f0} nic_fit]
-    set switch [figures [run_deck model/switch_fit.spice $folder] {r_on pedestal c_switch_in c_hold} switch_fit]
-    set buffer [figures [run_deck model/buffer_fit.spice $folder] {gain offset} buffer_fit]
+    set levels [levels model/nic_fit.spice]
+    if {[levels model/switch_fit.spice] ne $levels || [levels model/buffer_fit.spice] ne $levels} {
+        error "the fit decks loop over different levels"
+    }
+    set sorted [lsort -real $levels]
+    set low [lindex $sorted 0]
+    set high [lindex $sorted end]
+    set middle [expr {($low + $high) / 2}]
 
-    set line [expr {[element benches/bw.spice cline] + [element spice/channel.spice cwire_col] \
-        + [dict get $switch c_switch_in]}]
-    set hold [expr {[dict get $switch c_hold] + [element spice/channel.spice cwire_hold]}]
-    return [dict create \
+    set text [run_deck model/nic_fit.spice $folder]
+    set neutral [quadratic $levels [over_levels $text c_neutral $levels nic_fit] $middle]
+    set follower [quadratic $levels [over_levels $text f0 $levels nic_fit] $middle]
+
+    set text [run_deck model/switch_fit.spice $folder]
+    set resistance [quadratic $levels [over_levels $text r_on $levels switch_fit] $middle]
+    set pedestal [quadratic $levels [over_levels $text pedestal $levels switch_fit] $middle]
+    set capacitances [figures $text {c_switch_in c_hold} switch_fit]
+
+    set text [run_deck model/buffer_fit.spice $folder]
+    lassign [quadratic $levels [over_levels $text out $levels buffer_fit] $middle] output gain curve
+
+    set parameters [dict create \
         R_SOURCE [element benches/bw.spice rpixel] \
-        C_LINE $line \
-        C_NEUTRAL [dict get $neutraliser c_neutral] \
-        F0 [dict get $neutraliser f0] \
-        R_ON [dict get $switch r_on] \
-        C_HOLD $hold \
-        PEDESTAL [dict get $switch pedestal] \
-        GAIN [dict get $buffer gain] \
-        OFFSET [dict get $buffer offset]]
+        C_LINE [expr {[element benches/bw.spice cline] + [element spice/channel.spice cwire_col] \
+            + [dict get $capacitances c_switch_in]}] \
+        C_HOLD [expr {[dict get $capacitances c_hold] + [element spice/channel.spice cwire_hold]}] \
+        V_MID $middle V_LOW $low V_HIGH $high]
+    foreach {name terms} [list C_NEUTRAL $neutral F0 $follower R_ON $resistance PEDESTAL $pedestal] {
+        lassign $terms value slope curvature
+        dict set parameters $name $value
+        dict set parameters ${name}_D1 $slope
+        dict set parameters ${name}_D2 $curvature
+    }
+    dict set parameters GAIN $gain
+    dict set parameters GAIN_D2 $curve
+    dict set parameters OFFSET [expr {$output - $gain * $middle}]
+    return $parameters
 }
 
-# Parameters of the model as iverilog overrides of a top module.
-proc model::overrides {top parameters} {
-    variable names
-    lmap name $names {format "-P%s.%s=%.9g" $top $name [dict get $parameters $name]}
+# Parameter list of an atinc_model instance, included by the testbenches.
+proc model::write_parameters {folder parameters} {
+    set lines [lmap {name value} $parameters {format "      .%s(%.9g)" $name $value}]
+    set channel [open [file join $folder atinc_parameters.svh] w]
+    puts $channel [join $lines ,\n]
+    close $channel
 }
 
+# The parameters' file is written beside the simulation.
 proc model::compile {output top parameters sources} {
     variable root
+    set folder [file dirname $output]
+    write_parameters $folder $parameters
     set files [lmap source $sources {file join $root $source}]
-    if {[catch {exec iverilog -g2012 -s $top -o $output {*}[overrides $top $parameters] {*}$files} message]} {
+    if {[catch {exec iverilog -g2012 -s $top -I $folder -o $output {*}$files} message]} {
         error "iverilog failed on $top: $message"
     }
 }

@@ -29,19 +29,25 @@ cload out 0 1p
 set num_threads=1
 
 * ON-RESISTANCE AND PEDESTAL
-tran 20p 120n
-let drop = v(col) - v(hold)
-meas tran drop_before avg drop from=65n to=70n
-meas tran drop_during avg drop from=85n to=90n
-meas tran tracked find v(hold) at=99.8n
-meas tran held find v(hold) at=116n
-let r_on = (drop_during - drop_before)/20e-6
-let pedestal = held - tracked
-echo "r_on = $&r_on"
-echo "pedestal = $&pedestal"
+foreach point 0.12 0.22 0.32 0.42 0.52
+  alterparam level=$point
+  reset
+  tran 20p 120n
+  let drop = v(col) - v(hold)
+  meas tran drop_before avg drop from=65n to=70n
+  meas tran drop_during avg drop from=85n to=90n
+  meas tran tracked find v(hold) at=99.8n
+  meas tran held find v(hold) at=116n
+  let r_on = (drop_during - drop_before)/20e-6
+  let pedestal = held - tracked
+  echo "r_on_at_$point = $&r_on"
+  echo "pedestal_at_$point = $&pedestal"
+end
 
 * CAPACITANCES IN HOLD
-* The line's own 2 pF is taken out of the switch input.
+* At mid-range. The line's own 2 pF is taken out of the switch input.
+alterparam level=0.32
+reset
 ac lin 1 10meg 10meg
 let c_switch_in = imag(1/v(col))/(2*pi*10e6) - 2e-12
 echo "c_switch_in = $&c_switch_in"
