@@ -75,7 +75,11 @@ will cover a finding.
      - ``valid`` marks samples that the channel cannot meet.
      - minor
      - ``valid`` waits a set number of periods after reset, in hold only.
-     - Logic bench (open).
+     - ``logic`` bench, run in Icarus around the channel model fitted at tt.
+       It checks the track phase and period, ``valid`` in hold only from
+       period WAIT + 1 after each reset, the hold node against a full-scale
+       source pattern, a reset asserted between clock edges and unknown
+       outputs after reset.
    * - P10
      - The boosted gate reaches 1.75 V at ff_cold.
      - minor
