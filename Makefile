@@ -102,8 +102,16 @@ layout: netlists gds
 pex: layout
 	signoff run signoff/nic.toml --only pex,spec
 
-# Corner crossings, once outside CI; writes doc/crossings.md
-long: all
+# Model sweeps at every corner with the line check on transistors, then the
+# corner crossings, once outside CI; writes doc/long.md, doc/long.csv and
+# doc/crossings.md
+long: model
+	rm -rf build/long
+	mkdir -p build/long
+	for corner in $(MODEL_CORNERS); do \
+	  tclsh long/sweeps.tcl -corner $$corner > build/long/$$corner.txt 2>&1 & \
+	done; wait
+	tclsh long/sweeps.tcl -report $(MODEL_CORNERS)
 	tclsh long/crossings.tcl
 
 clean:

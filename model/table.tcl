@@ -44,8 +44,16 @@ set dates {}
 foreach corner $corners {
     set log [file join $folder $corner spec model $corner command.log]
     set text [slurp $log]
-    dict for {name label} [dict create {*}[lmap {name label unit} $names {list $name $label}]] {
+    foreach {name label unit} $names {
         dict set values $corner $name [figure $text $name $log]
+    }
+    set path [file join $folder $corner spec model $corner parameters.txt]
+    foreach line [split [string trim [slurp $path]] \n] {
+        lassign $line name value
+        if {![string is double -strict $value]} {
+            error "$path: unreadable line \"$line\""
+        }
+        dict set parameters $corner $name $value
     }
     set sim [file join $folder $corner.txt]
     if {![regexp -line {^row model_bandwidth, (.*)$} [slurp $sim] -> verdict]} {
@@ -79,7 +87,16 @@ foreach {name label unit} $names {
     }
     lappend lines $row
 }
-lappend lines "" "The row model_bandwidth (at most 10 %) as signoff judged it:" ""
+lappend lines "" "The parameters as the model takes them, in SI units:" ""
+lappend lines "| parameter | [join $corners { | }] |" "|---|[string repeat ---| [llength $corners]]"
+foreach name [dict keys [dict get $parameters [lindex $corners 0]]] {
+    set row "| `$name` |"
+    foreach corner $corners {
+        append row " [format %.5g [dict get $parameters $corner $name]] |"
+    }
+    lappend lines $row
+}
+lappend lines "" "The row model_bandwidth (at most 10 %) as signoff judged it. Signoff says \"on the schematic\" because bias, switch and buffer are not drawn, while nic runs from its extraction." ""
 lappend lines "| corner | verdict |" "|---|---|"
 foreach corner $corners {
     lappend lines "| $corner | [dict get $verdicts $corner] |"
