@@ -172,9 +172,9 @@ set A {2 mirror fold1 vbcn top}
 set B {2 comp fold2 vbcn top}
 set cascodes [row sg13_lv_nmos 5 0.13 $y 26 0.46 [list $A $B $B $A]]
 track $cascodes mirror [expr {$y + 1.4}] [expr {$y + 2.3}] 27.4
-track $cascodes comp [expr {$y + 0.25}] [expr {$y + 1.1}] 26.2 37.9
+track $cascodes comp [expr {$y + 0.25}] [expr {$y + 1.1}] 26.2
 track $cascodes fold1 [expr {$y - 1.1}] [expr {$y - 0.25}] {} 35.4
-track $cascodes fold2 [expr {$y - 2.3}] [expr {$y - 1.4}] {} 36.4
+track $cascodes fold2 [expr {$y - 2.3}] [expr {$y - 1.4}] {} 38.1
 gates $cascodes vbcn/top [expr {$y + 2.615}] [expr {$y + 2.915}] 18.1 34.6
 
 set xd 34.4
@@ -183,11 +183,13 @@ rect metal1 [expr {$xd - 1.07}] [expr {$y + 2.3}] [expr {$xd - 0.81}] [expr {$y 
 rect metal1 [expr {$xd + 0.81}] [expr {$y - 3.3}] [expr {$xd + 1.07}] [expr {$y + 2.1}]
 
 set xr 37.5
-place [device sg13_lv_nmos w 2 l 0.13 nf 1 topc 1 botc 0 guard 0 viasrc 0 viadrn 0 viagate 0 doports 0] $xr [expr {$y + $offset}]
-rect via1 [expr {$xr + 0.155}] [expr {$y + 0.31}] [expr {$xr + 0.355}] [expr {$y + 0.87}]
-rect metal2 [expr {$xr - 0.4}] [expr {$y - 1.1}] 39.6 [expr {$y - 0.25}]
-rect via1 [expr {$xr - 0.355}] [expr {$y - 0.87}] [expr {$xr - 0.155}] [expr {$y - 0.31}]
-rect metal1 [expr {$xr - 0.35}] [expr {$y + 1.115}] [expr {$xr + 0.35}] [expr {$y + 3.2}]
+place [device sg13_lv_nmos w 1 l 0.5 nf 1 topc 1 botc 0 guard 0 viasrc 0 viadrn 0 viagate 0 doports 0] $xr [expr {$y + $offset}]
+rect metal1 [expr {$xr - 0.57}] [expr {$y - 1.1}] [expr {$xr - 0.31}] [expr {$y - 0.43}]
+rect via1 [expr {$xr - 0.54}] [expr {$y - 1.04}] [expr {$xr - 0.34}] [expr {$y - 0.31}]
+rect metal2 [expr {$xr - 0.6}] [expr {$y - 1.1}] 39.6 [expr {$y - 0.25}]
+rect metal1 [expr {$xr + 0.31}] [expr {$y - 2.3}] [expr {$xr + 0.57}] [expr {$y - 0.43}]
+rect via1 [expr {$xr + 0.34}] [expr {$y - 2.24}] [expr {$xr + 0.54}] [expr {$y - 1.46}]
+rect metal1 [expr {$xr - 0.35}] [expr {$y + 0.64}] [expr {$xr + 0.35}] [expr {$y + 3.2}]
 tie p 17.5 40 [expr {$y + 3.6}]
 tie p 17.5 40 [expr {$y - 3.3}]
 

@@ -129,7 +129,7 @@ N 120 -270 120 -180 {lab=comp}
 N 120 -180 120 -150 {lab=comp}
 N 120 -180 290 -180 {lab=comp}
 N 290 -180 420 -180 {lab=comp}
-N 420 -210 420 -180 {lab=comp}
+N 420 -210 500 -210 {lab=fold2}
 N 420 -180 420 -120 {lab=comp}
 N 420 -120 420 110 {lab=comp}
 N 420 110 420 200 {lab=comp}
@@ -203,9 +203,11 @@ C {lab_pin.sym} 80 -120 0 0 {name=l_vbcn_80_m120 sig_type=std_logic lab=vbcn}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 200 0 0 {name=M4 w=108u l=1u ng=18 model=sg13_lv_nmos spiceprefix=X m=1}
 T {matched to M3} 220 168 0 0 0.2 0.2 {}
 C {lab_pin.sym} 80 200 0 0 {name=l_vbn_80_200 sig_type=std_logic lab=vbn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 440 -240 0 1 {name=MR w=2u l=0.13u ng=1 model=sg13_lv_nmos spiceprefix=X m=1}
-T {recovery clamp,
-off over the range} 470 -310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 440 -240 0 1 {name=MR w=1u l=0.5u ng=1 model=sg13_lv_nmos spiceprefix=X m=1}
+T {recovery clamp into fold2,
+1u/0.5u releases ss_cold and
+leaks under 0.5 uA at 0.52 V} 470 -330 0 0 0.2 0.2 {}
+C {lab_pin.sym} 500 -210 2 0 {name=l_fold2_500_m210 sig_type=std_logic lab=fold2}
 C {sg13g2_pr/rsil.sym} 520 -90 0 0 {name=RZ body=vss w=1u l=60u b=0 model=rsil spiceprefix=X m=1}
 T {420 Ohm moves
 the zero left} 640 -120 0 0 0.2 0.2 {}
