@@ -96,8 +96,11 @@ will cover a finding.
    * - P12
      - The node is unstable with too little line capacitance.
      - minor
-     - The datasheet will state the minimum line capacitance.
-     - Line capacitance sweep under ``make long`` (open).
+     - The datasheet states the minimum line capacitance, the model's
+       limit at its tightest corner plus 20 %.
+     - Line capacitance sweep of the model in track and in hold at every
+       corner under ``make long`` (doc/long.md), checked on transistors at
+       the tightest corner (``linecap`` bench).
    * - S1
      - Only Q is judged on the extracted core, so a phase margin lost to
        layout capacitance would ship.
@@ -167,10 +170,11 @@ will cover a finding.
      - Fixed in the bench. ``bw`` clocks hold, track and hold before its
        long track phase and measures each tone by its Fourier components.
        With the switch boosted (0.96 V gate-source at ss_cold) the row still
-       misses at ss_cold, because there the neutraliser latches with the
-       line at 0.68 V and the 2 um clamp cannot release it (note
-       neutraliser-latch-ss-cold). An 8 um clamp released it in a scratch
-       copy; it is not drawn yet. Still open.
+       missed at ss_cold, because the bench's operating point there was a
+       second state with the line at 0.68 V, which the 2 um clamp onto Comp
+       could not release. A wider clamp onto Comp only moves the state up
+       the range, so the clamp now feeds fold2 (1u/0.5u, drawn), and ``bw``
+       at ss_cold reads 131.5 MHz (note neutraliser-latch-ss-cold).
      - ``bw`` prints the switch's gate-source voltage at the measurement.
    * - R3
      - The bootstrap nodes float at DC, so four benches converge through the

@@ -12,13 +12,8 @@ module line_tb #(
   real  source, col, hold, out;
   logic trk;
 
-  // The fit writes the parameter list of the corner, with the line under test.
-  atinc_model #(
-      .STEP_NS(STEP_NS),
-`include "atinc_parameters.svh"
-  ) channel (
-      .source(source), .trk(trk), .col(col), .hold(hold), .out(out)
-  );
+  // The fit writes the model instance with the corner's parameters.
+  `include "atinc_channel.svh"
 
   // STEP
   // Two hold phases and one track phase, then track or hold (+hold) from

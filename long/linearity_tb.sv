@@ -9,13 +9,8 @@ module linearity_tb;
   real  source, col, hold, out;
   logic trk;
 
-  // The fit writes the parameter list of the corner.
-  atinc_model #(
-      .STEP_NS(STEP_NS),
-`include "atinc_parameters.svh"
-  ) channel (
-      .source(source), .trk(trk), .col(col), .hold(hold), .out(out)
-  );
+  // The fit writes the model instance with the corner's parameters.
+  `include "atinc_channel.svh"
 
   // LEVELS
   // Each level is set at the start of its track phase and read at the end

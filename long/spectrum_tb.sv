@@ -17,13 +17,8 @@ module spectrum_tb #(
   logic trk;
   real  frequency;
 
-  // The fit writes the parameter list of the corner.
-  atinc_model #(
-      .STEP_NS(STEP_NS),
-`include "atinc_parameters.svh"
-  ) channel (
-      .source(source), .trk(trk), .col(col), .hold(hold), .out(out)
-  );
+  // The fit writes the model instance with the corner's parameters.
+  `include "atinc_channel.svh"
 
   // SOURCE
   initial begin

@@ -12,13 +12,8 @@ module bandwidth_tb #(
   real  source, col, hold, out;
   logic trk;
 
-  // The fit writes the parameter list of the corner.
-  atinc_model #(
-      .STEP_NS(STEP_NS),
-`include "atinc_parameters.svh"
-  ) channel (
-      .source(source), .trk(trk), .col(col), .hold(hold), .out(out)
-  );
+  // The fit writes the model instance with the corner's parameters.
+  `include "atinc_channel.svh"
 
   // TRACK PHASES
   // Hold, track and hold at 30 MS/s, then track from 50 ns on, switching at

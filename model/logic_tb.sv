@@ -5,6 +5,7 @@ module logic_tb #(
     parameter real FUNCTION_MV = 3.0  // hold node error bound of the function row
 );
 
+  localparam real STEP_NS = 0.001;        // model time step, ns
   localparam int  WAIT    = 8;            // specified settling periods
   localparam int  RUN     = 16;           // periods after WAIT in a long run
   localparam real T_CLOCK = 1e3 / 60.0;   // ns
@@ -23,12 +24,8 @@ module logic_tb #(
       .clk(clk), .rst_n(rst_n), .trk(trk), .valid(valid)
   );
 
-  // The fit writes the parameter list of the corner.
-  atinc_model #(
-`include "atinc_parameters.svh"
-  ) channel (
-      .source(source), .trk(trk), .col(col), .hold(hold), .out(out)
-  );
+  // The fit writes the model instance with the corner's parameters.
+  `include "atinc_channel.svh"
 
   // FAILED CHECKS
   int failures = 0;

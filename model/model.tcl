@@ -192,19 +192,23 @@ proc model::fit {folder} {
     return $parameters
 }
 
-# Parameter list of an atinc_model instance, included by the testbenches.
-proc model::write_parameters {folder parameters} {
-    set lines [lmap {name value} $parameters {format "      .%s(%.9g)" $name $value}]
-    set channel [open [file join $folder atinc_parameters.svh] w]
-    puts $channel [join $lines ,\n]
+# The channel model as a testbench instantiates it, with the fitted
+# parameters. The testbench declares STEP_NS and the port signals.
+proc model::write_instance {folder parameters} {
+    set lines [list "atinc_model #(" "    .STEP_NS(STEP_NS),"]
+    set values [lmap {name value} $parameters {format "    .%s(%.9g)" $name $value}]
+    lappend lines [join $values ,\n]
+    lappend lines ") channel (" "    .source(source), .trk(trk), .col(col), .hold(hold), .out(out)" ");"
+    set channel [open [file join $folder atinc_channel.svh] w]
+    puts $channel [join $lines \n]
     close $channel
 }
 
-# The parameters' file is written beside the simulation.
+# The instance file is written beside the simulation.
 proc model::compile {output top parameters sources} {
     variable root
     set folder [file dirname $output]
-    write_parameters $folder $parameters
+    write_instance $folder $parameters
     set files [lmap source $sources {file join $root $source}]
     if {[catch {exec iverilog -g2012 -s $top -I $folder -o $output {*}$files} message]} {
         error "iverilog failed on $top: $message"
