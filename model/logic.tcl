@@ -23,12 +23,7 @@ measure::main logic {
 
     # RUN
     set log [file join $simulation logic.log]
-    if {[catch {exec sh -c "vvp -n '$simulation/logic.vvp' > '$log' 2>&1"} message]} {
-        error "vvp failed on logic_tb ($message); see $log"
-    }
-    set channel [open $log]
-    set text [read $channel]
-    close $channel
+    set text [model::run_logged $simulation "vvp -n logic.vvp" $log "vvp of logic_tb"]
     foreach line [split $text \n] {
         if {[regexp {^(ERROR|FATAL|WARNING):} $line]} {
             error "vvp reported \"[string trim $line]\"; see $log"

@@ -66,19 +66,25 @@ proc model::run_deck {deck folder} {
     puts $channel [join $body \n]
     close $channel
 
-    set log [file join $folder $name.log]
     set ::env(PDK) ihp-sg13g2
-    if {[catch {exec sh -c "cd '$folder' && ngspice -b '$name.sp' > '$name.log' 2>&1"} message]} {
-        error "$deck failed ($message); see $log"
-    }
-    set channel [open $log]
-    set text [read $channel]
-    close $channel
+    set log [file join $folder $name.log]
+    set text [run_logged $folder "ngspice -b '$name.sp'" $log $deck]
     foreach line [split $text \n] {
         if {[string match -nocase *error* $line]} {
             error "$deck: ngspice reported \"[string trim $line]\"; see $log"
         }
     }
+    return $text
+}
+
+# Runs a command in a folder with its output in a log, and returns the log.
+proc model::run_logged {folder command log what} {
+    if {[catch {exec sh -c "cd '$folder' && $command > '$log' 2>&1"} message]} {
+        error "$what failed ($message); see $log"
+    }
+    set channel [open $log]
+    set text [read $channel]
+    close $channel
     return $text
 }
 
