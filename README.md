@@ -148,14 +148,16 @@ installs what is missing and calls it.
 | `make window` | DC window of `nic` and `buffer` at ss_cold, tt and ff_cold |
 | `make layout` | draws `nic`, runs the project's rule script (LU.b, wide-metal spacing), then the kit's DRC and netgen LVS through signoff |
 | `make pex` | extracts the drawn core and runs its own row at every corner |
-| `make long` | the corner crossings, once, outside CI; writes doc/crossings.md, failures included |
+| `make model` | fits the channel model from block runs at every corner and compares its bandwidth with the transistors; writes doc/model.md |
+| `make noise` | the `.noise` estimate at the hold node at tt, with each block's share (`noise` bench) |
+| `make datasheet` | writes doc/datasheet.md and its plots from the last `make test` run and `make noise` |
+| `make long` | `make model`, then the model's 1024-sample spectrum, linearity sweep and line capacitance sweep with the line check on transistors, then the corner crossings; writes doc/long.md, doc/long.csv and doc/crossings.md, failures included |
 | `make meas` | the tcltest cases |
 | `make flow` | runs `th_seq` through the stock ORFS flow into build/flow and prints its slack and violations |
-| `make model`, `datasheet` | not built yet; they fail with a message |
 
 The project needs ngspice 45 with XSPICE and d_cosim, xschem, Icarus Verilog,
 Magic, netgen and KLayout with its Python module ($PYTHON_EXE), Tcl 8.6 with
-tcllib, GNU make, the IHP SG13G2 kit under `$PDK_ROOT`, OpenROAD, Yosys and the
+tcllib, GNU make, gnuplot (Debian's gnuplot-nox), the IHP SG13G2 kit under `$PDK_ROOT`, OpenROAD, Yosys and the
 OpenROAD flow scripts under `$FLOW_HOME`, and the `signoff`
 command, the project's sign-off. Only a run whose last line reads SIGNOFF PASS
 is signed off. While open rows stand in `signoff/pending`, a run ends SIGNOFF
@@ -172,7 +174,8 @@ OPEN.
 | `benches/` | ngspice decks, one per figure, and the sequencer's d_cosim wrapper |
 | `meas/` | Tcl measurement code run as the benches' post scripts |
 | `layout/` | the Magic script of the drawn core and the project's own rule script |
-| `long/` | the crossing configuration and its script (`make long`) |
+| `model/` | the real-number SystemVerilog model of the channel, its block-fit decks and scripts, and the model and sequencer testbenches |
+| `long/` | the model sweeps, the crossing configuration and their scripts (`make long`) |
 | `tests/` | tcltest cases of the measurement code and the rule script; inputs and case generators in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | sign-off configurations (`atinc`, the drawn core `nic`), the locked limits and the pending list |
-| `doc/` | design review table, signal range, crossings, design notes, and pictures under `doc/img/` |
+| `doc/` | datasheet and its generator, model parameters, long runs, design review table, signal range, crossings, design notes, and pictures under `doc/img/` |
