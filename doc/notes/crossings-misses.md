@@ -40,6 +40,19 @@ gives:
   both from the range bottom. 12.9 ns at ss_cold_high and 11.1 ns at
   ff_cold_wcs.
 
+## Third run
+
+With the recovery clamp into fold2 (note neutraliser-latch-ss-cold), the run
+of `make long` on 2026-12-24 at commit f847ee1 in doc/crossings.md gives:
+
+- Phase margin 64 to 66 degrees, start-up 0.87 or more and hold error at most
+  0.35 mV at every crossing.
+- Q at 30 MHz 0.25 at ff_hot_low, 0.34 at ss_hot_bcs, 2.0 at ff_cold_wcs and
+  7.0 at ss_cold_high.
+- Settling 33.7 ns at ff_hot_low and 49.2 ns at ss_hot_bcs, where the rising
+  step now settles within its track phase. 12.8 ns at ss_cold_high and
+  11.0 ns at ff_cold_wcs.
+
 ## Fix
 
 Not made. The misses share the cause of the open rows at the locked corners,
