@@ -96,8 +96,9 @@ will cover a finding.
    * - P12
      - The node is unstable with too little line capacitance.
      - minor
-     - The datasheet states the minimum line capacitance, the model's
-       limit at its tightest corner plus 20 %.
+     - The datasheet states the minimum line capacitance, the smallest line
+       that settles on transistors at the model's tightest corner (1.0 pF at
+       ss_cold in doc/long.md, against the model's 0.56 pF).
      - Line capacitance sweep of the model in track and in hold at every
        corner under ``make long`` (doc/long.md), checked on transistors at
        the tightest corner (``linecap`` bench).

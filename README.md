@@ -38,7 +38,7 @@ sits on the line beside the neutraliser (doc/notes/q-at-f45.md).
 | block | kind | function |
 |---|---|---|
 | `bias` | xschem | beta multiplier on rsil, 20 uA reference, start-up released by vbn |
-| `ccii` | xschem | PMOS pair into a folded cascode, class-A X and Z stages at 0.6 mA, RC compensation from Comp to x (0.55 pF), recovery clamp |
+| `ccii` | xschem | PMOS pair into a folded cascode, class-A X and Z stages at 0.6 mA, RC compensation from Comp to x (0.55 pF), recovery clamp from x into fold2 |
 | `nic` | xschem, drawn | `ccii` with Y and Z on the line and a 1 pF cap_cmim at x; the drawn core (layout/nic.tcl, Magic) |
 | `switch` | xschem | bootstrapped 2.8 um NMOS, bootstrapped half-size dummy, clock buffers, 0.475 pF hold cap_cmim |
 | `buffer` | xschem | PMOS source follower at 40 uA from a low-density local mirror, well tied to its source |
