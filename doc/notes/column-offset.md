@@ -41,3 +41,11 @@ landed range of 0.12 V to 0.52 V with the drawn core, the sign-off run of
 pull-down would need about 37 uA of range to cover 3 sigma, and a trim search
 to set it, neither of which is built. The row `column_offset` stays open with
 that figure.
+
+After the recovery clamp moved into fold2, the sign-off run of `.ci/run` on a
+clean clone of 9ca3e2d (2026-12-24) gives 16.1 mV at 1 sigma, and 15.2 mV to
+15.6 mV at each of the three levels. The clamp is off at mid-range, so we
+take most of the rise to be the draws themselves. The extraction numbers the
+devices anew once one is redrawn, so the fixed seeds fall on other devices,
+and 20 samples give sigma only to about 16 % at 1 sigma. This was not run
+again with the old draws.
