@@ -45,7 +45,7 @@ that figure.
 After the recovery clamp moved into fold2, the sign-off run of `.ci/run` on a
 clean clone of 9ca3e2d (2026-12-24) gives 16.1 mV at 1 sigma, and 15.2 mV to
 15.6 mV at each of the three levels. The clamp is off at mid-range, so we
-take most of the rise to be the draws themselves. The extraction numbers the
-devices anew once one is redrawn, so the fixed seeds fall on other devices,
-and 20 samples give sigma only to about 16 % at 1 sigma. This was not run
-again with the old draws.
+suspect that most of the rise is in the draws themselves. Once a device is
+redrawn, the extracted netlist can list the devices in another order, and the
+fixed seeds then fall on other devices. Twenty samples give sigma only to
+about 16 % at 1 sigma. Neither was checked with the old draws.
