@@ -89,31 +89,41 @@ down is not built.
 ## Results
 
 Figures from the whole `signoff run signoff/atinc.toml` that `.ci/run` made on a
-clean clone on 2026-12-24. The
+clean clone of commit 9ca3e2d on 2026-12-24 (28 min in all on 8 cores). The
 neutraliser core runs from Magic's extraction of the drawn layout (capacitance
-only); bias, switch and buffer are schematics, so signoff labels every row
-"schematic". The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold
+only), and bias, switch and buffer are schematics, so signoff labels every row
+"schematic". The model rows run the real-number model with parameters fitted
+from those same netlists at each corner, and the flow rows the routed
+sequencer. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold
 (1.08 V, -20 C) and ff_cold (1.32 V, -20 C), with the kit's worst passives at
-the slow corners and best at the fast one.
+the slow corners and best at the fast one. In the table, "extracted nic" is
+the channel with nic from its extraction and the other blocks as schematics,
+and "model" is the sequencer or the channel model in Icarus. doc/datasheet.md
+gives every row at every corner.
 
-| row | specification | tt | worst corner | status |
-|---|---|---|---|---|
-| track settling, 0.4 V step | at most 15 ns | 11.97 ns | 11.97 ns (tt) | met |
-| source-to-hold bandwidth | at least 90 MHz | 123.8 MHz | 33.1 MHz (ss_cold) | open |
-| neutraliser Q at 30 MHz | at least 8 | 7.68 | 1.82 (ff_cold) | open |
-| Q at the -45 degree point of A(s), tt | 0.7 to 1.4 | 0.44 | | open |
-| net capacitance in hold | at least 0.3 pF | 0.90 pF | 0.84 pF (ss_cold) | met |
-| net capacitance, 20 mismatch samples | at least 0.3 pF | 0.75 pF (sample 16) | | met |
-| follower phase margin | at least 55 deg | 64.3 deg | 58.6 deg (ff_cold) | met |
-| bias start-up, current over design | at least 0.5 | 1.02 | 0.77 (ss_cold) | met |
-| SFDR at the buffer output | at least 54 dB | 44.0 dB | 40.8 dB (ss_hot) | open |
-| hold error at 85 C | at most 2 mV | 0.17 mV | 0.29 mV (ff_cold) | met |
-| power at tt | at most 3.5 mW | 2.31 mW | | met |
-| channel error, tt | at most 3 mV | 2.39 mV | | met |
-| channel error, every corner | at most 3 mV | 2.39 mV | 9.78 mV (ss_hot) | open |
-| recovery after an overdriven pixel (project row) | at most 3 mV | 0.77 mV | 5.18 mV (ss_hot) | open |
-| column offset, 1 sigma of 20 seeds (project row) | at most 3 mV | 12.6 mV | | open |
-| first valid sample after a supply ramp (project row) | at most 3 mV | 1.71 mV | 334 mV (ss_cold) | open |
+| row | specification | tt | worst corner | from | status |
+|---|---|---|---|---|---|
+| track settling, 0.4 V step | at most 15 ns | 11.91 ns | 11.91 ns (tt) | extracted nic | met |
+| source-to-hold bandwidth | at least 90 MHz | 123.8 MHz | 117.9 MHz (ss_hot) | extracted nic | met |
+| neutraliser Q at 30 MHz | at least 8 | 7.98 | 1.82 (ff_cold) | extracted nic | open |
+| Q at the -45 degree point of A(s), tt | 0.7 to 1.4 | 0.44 | | extracted nic | open |
+| net capacitance in hold | at least 0.3 pF | 0.91 pF | 0.77 pF (ss_cold) | extracted nic | met |
+| net capacitance, 20 mismatch samples | at least 0.3 pF | 0.74 pF (sample 19) | | extracted nic | met |
+| follower phase margin | at least 55 deg | 64.5 deg | 59.0 deg (ff_cold) | extracted nic | met |
+| bias start-up, current over design | at least 0.5 | 1.02 | 0.77 (ss_cold) | extracted nic | met |
+| SFDR at the buffer output | at least 54 dB | 44.1 dB | 41.0 dB (ss_hot) | extracted nic | open |
+| hold error at 85 C | at most 2 mV | 0.17 mV | 0.29 mV (ff_cold) | extracted nic | met |
+| power at tt | at most 3.5 mW | 2.31 mW | | extracted nic | met |
+| channel error, tt | at most 3 mV | 2.39 mV | | extracted nic | met |
+| channel error, every corner | at most 3 mV | 2.39 mV | 9.78 mV (ss_hot) | extracted nic | open |
+| model bandwidth against the transistors | at most 10 % | 3.9 % | 7.0 % (ss_cold) | model | met |
+| sequencer bench, failed checks | 0 | 0 | | model | met |
+| sequencer reset test, unknown outputs | 0 | 0 | | model | met |
+| sequencer slack, slow and fast, 5 % derate | at least 0 ns | 0.101 ns | | routed sequencer | met |
+| sequencer routing and antenna violations | 0 | 0 | | routed sequencer | met |
+| recovery after an overdriven pixel (project row) | at most 3 mV | 0.75 mV | 5.01 mV (ss_hot) | extracted nic | open |
+| column offset, 1 sigma of 20 seeds (project row) | at most 3 mV | 16.1 mV | | extracted nic | open |
+| first valid sample after a supply ramp (project row) | at most 3 mV | 1.71 mV | 7.80 mV (ss_hot) | extracted nic | open |
 
 The drawn core on its own (`signoff run signoff/nic.toml`) passes the kit's
 KLayout DRC with no error and netgen LVS with a match, in 9,793 um2. The
@@ -121,15 +131,23 @@ project's own rule script finds no LU.b or wide-metal spacing violation. Its Q
 row is judged on the schematic item only, because `bias` is not drawn (a
 'tool:' row in `signoff/pending`).
 
-Two planted circuit faults and one layout fault are caught: a pedestal dummy
-as wide as the switch (hold error), a bias resistor ten times too long
-(start-up), and a missing via on a fold node of the core (LVS). The crossings
-(`make long`) are in doc/crossings.md.
+Four planted faults are caught: a pedestal dummy as wide as the switch (hold
+error, and a pedestal of the model), a bias resistor ten times too long
+(start-up), a missing via on a fold node of the core (LVS), and a sequencer
+that asserts `valid` one period early (logic bench).
 
-The sequencer runs through the stock OpenROAD flow with a worst slack of
-0.1009 ns (hold at the fast corner) and no routing or antenna violation. The
-model, the sequencer's bench and the datasheet are not built yet. Every open row and part is listed with its reason in `signoff/pending`,
-which CI prints. The main open problem is the range ends of the conveyor
+The channel model (model/atinc_model.sv) is real-number, timed SystemVerilog.
+Its parameters come from block runs at each corner, and doc/model.md lists
+them. `make long` runs the model for what is too long for CI (doc/long.md):
+its 1024-sample SFDR is 36.2 dB to 44.5 dB over the corners, in line with the
+transistors' 64-sample figures. The smallest line capacitance that the model
+keeps stable is 0.56 pF at ss_cold, and on transistors at that corner the line
+settles from 1.0 pF up, which is the minimum line that the datasheet states.
+The noise at the hold node in track is an estimate from `.noise` (ngspice has
+no periodic noise analysis), 353 uV rms at tt, mostly from the neutraliser.
+
+Every open row and part is listed with its reason in `signoff/pending`, which
+CI prints. The main open problem is the range ends of the conveyor
 (doc/range.md).
 
 ## Building and testing
@@ -138,7 +156,8 @@ The test command is `make test`. It builds the netlists from the schematics,
 the sequencer from its RTL and the drawn core from its Magic script, runs the
 Tcl tests (the measurement code and the layout rule script), then
 `signoff run signoff/atinc.toml` and `signoff run signoff/nic.toml`. `.ci/run`
-installs what is missing and calls it.
+installs what is missing, calls it, and then writes the datasheet from
+that run (`make noise datasheet`).
 
 | target | what it does |
 |---|---|
