@@ -8,7 +8,7 @@ Alone, the line's RC would settle a full-scale step too slowly for the track pha
 
 The neutraliser core (`nic`) is drawn. Every transistor figure below runs on Magic's extraction of nic (capacitance only), with bias, switch and buffer from their schematics and estimated wire loads between the blocks.
 
-The rows and plots below come from the sign-off run of signoff/atinc.toml in build/signoff/atinc. Its report.json was written on 2026-12-24 02:59 UTC with the verdict OPEN. `make test` started the run at commit 4075954 on 2026-12-24 02:41:52 UTC, as build/signoff/run.txt records.
+The rows and plots below come from the sign-off run of signoff/atinc.toml in build/signoff/atinc. Its report.json was written on 2026-12-24 06:06 UTC with the verdict OPEN. `make test` started the run at commit 9ca3e2d on 2026-12-24 05:38:29 UTC, as build/signoff/run.txt records.
 
 The run's own inputs outside build/ (benches, channel netlist, planted faults) match the checkout that made this datasheet, by the hashes in report.json.
 
@@ -61,28 +61,28 @@ The table gives every row of signoff/atinc.toml and signoff/atinc.limits.toml at
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | worst | where | status | source |
 |---|---|---|---|---|---|---|---|---|---|
-| `settle` | at most 15 ns | 11.97 | 11.24 | 11.43 | 9.71 | 11.97 | tt | met | transistors, extracted nic |
-| `bandwidth` | at least 90 MHz | 123.8 | 117.9 | 33.11 | 121.9 | 33.11 | ss_cold | missed | transistors, extracted nic |
-| `q_30mhz` | at least 8 | 7.677 | 2.554 | 2.083 | 1.817 | 1.817 | ff_cold | missed | transistors, extracted nic |
-| `q_30mhz_stretch` | at least 12 | 7.677 | 2.554 | 2.083 | 1.817 | 1.817 | ff_cold | missed (stretch) | transistors, extracted nic |
-| `q_at_f45` | 0.7 to 1.4 | 0.4434 | not run | not run | not run | 0.4434 | tt | missed | transistors, extracted nic |
-| `net_cap` | at least 0.3 pF | 0.9021 | 0.8503 | 0.837 | 0.9893 | 0.837 | ss_cold | met | transistors, extracted nic |
-| `net_cap_mismatch` | at least 0.3 pF | 0.7479 to 0.9398 (20 points) | not run | not run | not run | 0.7479 | tt sample 16 | met | transistors, extracted nic |
-| `phase_margin` | at least 55 deg | 64.32 | 69.88 | 64.72 | 58.62 | 58.62 | ff_cold | met | transistors, extracted nic |
+| `settle` | at most 15 ns | 11.91 | 11.23 | 11.03 | 9.604 | 11.91 | tt | met | transistors, extracted nic |
+| `bandwidth` | at least 90 MHz | 123.8 | 117.9 | 131.5 | 121.8 | 117.9 | ss_hot | met | transistors, extracted nic |
+| `q_30mhz` | at least 8 | 7.981 | 2.671 | 2.298 | 1.82 | 1.82 | ff_cold | missed | transistors, extracted nic |
+| `q_30mhz_stretch` | at least 12 | 7.981 | 2.671 | 2.298 | 1.82 | 1.82 | ff_cold | missed (stretch) | transistors, extracted nic |
+| `q_at_f45` | 0.7 to 1.4 | 0.4432 | not run | not run | not run | 0.4432 | tt | missed | transistors, extracted nic |
+| `net_cap` | at least 0.3 pF | 0.9076 | 0.8597 | 0.7657 | 0.9957 | 0.7657 | ss_cold | met | transistors, extracted nic |
+| `net_cap_mismatch` | at least 0.3 pF | 0.7436 to 0.9561 (20 points) | not run | not run | not run | 0.7436 | tt sample 19 | met | transistors, extracted nic |
+| `phase_margin` | at least 55 deg | 64.49 | 70.03 | 64.87 | 59.02 | 59.02 | ff_cold | met | transistors, extracted nic |
 | `startup` | at least 0.5 | 1.021 | 0.7939 | 0.7675 | 1.364 | 0.7675 | ss_cold | met | transistors, extracted nic |
-| `sfdr` | at least 54 dB | 44.01 | 40.82 | 45.78 | 44.22 | 40.82 | ss_hot | missed | transistors, extracted nic |
+| `sfdr` | at least 54 dB | 44.09 | 41.04 | 46.58 | 44.23 | 41.04 | ss_hot | missed | transistors, extracted nic |
 | `hold_error` | at most 2 mV, at temp 85 | 0.1721 | 0.1229 | 0.1229 | 0.295 | 0.295 | ff_cold temp=85 | met | transistors, extracted nic |
 | `power` | at most 3.5 mW | 2.307 | not run | not run | not run | 2.307 | tt | met | transistors, extracted nic |
-| `function_typ` | at most 3 mV | 2.393 | not run | not run | not run | 2.393 | tt | met | transistors, extracted nic |
-| `function` | at most 3 mV | 2.393 | 9.781 | 7.028 | 3.636 | 9.781 | ss_hot | missed | transistors, extracted nic |
-| `model_bandwidth` | at most 10 % | no value | no value | no value | no value | no value | none | not measured | model against transistors |
-| `logic_bench` | at most 0 | no value | not run | not run | not run | no value | none | not measured | model |
-| `logic_reset` | at most 0 | no value | not run | not run | not run | no value | none | not measured | model |
-| `flow_slack` | at least 0 ns | no value | not run | not run | not run | no value | none | not measured | routed sequencer |
-| `flow_violations` | at most 0 | no value | not run | not run | not run | no value | none | not measured | routed sequencer |
-| `overdrive_recovery` | at most 3 mV | 0.7727 | 5.182 | 3.233 | 2.068 | 5.182 | ss_hot | missed | transistors, extracted nic |
-| `column_offset` | at most 3 mV | 12.78 | not run | not run | not run | 12.78 | tt, sigma of 20 samples | missed | transistors, extracted nic |
-| `powerup` | at most 3 mV, at ramp 10u, 10n; level range_bottom, range_top | 0.3533 to 1.709 (4 points) | 6.896 to 186.4 (4 points) | 4.363 to 334.1 (4 points) | 1.977 to 3.927 (4 points) | 334.1 | ss_cold level=range_top ramp=10n | missed | transistors, extracted nic |
+| `function_typ` | at most 3 mV | 2.392 | not run | not run | not run | 2.392 | tt | met | transistors, extracted nic |
+| `function` | at most 3 mV | 2.392 | 9.777 | 5.899 | 3.637 | 9.777 | ss_hot | missed | transistors, extracted nic |
+| `model_bandwidth` | at most 10 % | 3.931 | 4.801 | 7.011 | 3.138 | 7.011 | ss_cold | met | model against transistors |
+| `logic_bench` | at most 0 | 0 | not run | not run | not run | 0 | tt | met | model |
+| `logic_reset` | at most 0 | 0 | not run | not run | not run | 0 | tt | met | model |
+| `flow_slack` | at least 0 ns | 0.1009 | not run | not run | not run | 0.1009 | tt | met | routed sequencer |
+| `flow_violations` | at most 0 | 0 | not run | not run | not run | 0 | tt | met | routed sequencer |
+| `overdrive_recovery` | at most 3 mV | 0.7508 | 5.005 | 3.031 | 2.072 | 5.005 | ss_hot | missed | transistors, extracted nic |
+| `column_offset` | at most 3 mV | 16.11 | not run | not run | not run | 16.11 | tt, sigma of 20 samples | missed | transistors, extracted nic |
+| `powerup` | at most 3 mV, at ramp 10u, 10n; level range_bottom, range_top | 0.2762 to 1.711 (4 points) | 6.726 to 7.803 (4 points) | 4.362 to 5.927 (4 points) | 2.082 to 3.927 (4 points) | 7.803 | ss_hot level=range_bottom ramp=10n | missed | transistors, extracted nic |
 
 The worst figure and where it was found are signoff's own, from spec/table.md of the run.
 
@@ -93,14 +93,6 @@ The worst figure and where it was found are signoff's own, from spec/table.md of
 - `logic_reset` runs at tt only, because the reset test runs once, in Icarus.
 - `flow_slack` runs at tt only, because the flow script times the slow and fast corners itself.
 - `flow_violations` runs at tt only, because the flow script runs once.
-
-These rows have no figure in this run, and the run's report gives the reason:
-
-- `model_bandwidth`: there is no [[bench]] named model yet.
-- `logic_bench`: there is no [[bench]] named logic yet.
-- `logic_reset`: there is no [[bench]] named logic yet.
-- `flow_slack`: there is no [[bench]] named flow yet.
-- `flow_violations`: there is no [[bench]] named flow yet.
 
 Each row measures the following:
 
@@ -131,48 +123,55 @@ Row `net_cap_mismatch` at each of its points:
 
 | point | tt |
 |---|---|
-| sample 1 | 0.8926 |
-| sample 2 | 0.9267 |
-| sample 3 | 0.9119 |
-| sample 4 | 0.8609 |
-| sample 5 | 0.9232 |
-| sample 6 | 0.9276 |
-| sample 7 | 0.9279 |
-| sample 8 | 0.9398 |
-| sample 9 | 0.9152 |
-| sample 10 | 0.8753 |
-| sample 11 | 0.8717 |
-| sample 12 | 0.8477 |
-| sample 13 | 0.9192 |
-| sample 14 | 0.8673 |
-| sample 15 | 0.875 |
-| sample 16 | 0.7479 |
-| sample 17 | 0.8629 |
-| sample 18 | 0.8885 |
-| sample 19 | 0.7901 |
-| sample 20 | 0.8893 |
+| sample 1 | 0.8955 |
+| sample 2 | 0.9561 |
+| sample 3 | 0.908 |
+| sample 4 | 0.7773 |
+| sample 5 | 0.939 |
+| sample 6 | 0.9376 |
+| sample 7 | 0.9268 |
+| sample 8 | 0.9422 |
+| sample 9 | 0.9434 |
+| sample 10 | 0.7944 |
+| sample 11 | 0.8216 |
+| sample 12 | 0.9 |
+| sample 13 | 0.9169 |
+| sample 14 | 0.88 |
+| sample 15 | 0.9149 |
+| sample 16 | 0.895 |
+| sample 17 | 0.9262 |
+| sample 18 | 0.9313 |
+| sample 19 | 0.7436 |
+| sample 20 | 0.8504 |
 
 Row `powerup` at each of its points:
 
 | point | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| level=range_bottom ramp=10u | 1.692 | 7.526 | 4.363 | 3.927 |
-| level=range_bottom ramp=10n | 1.709 | 7.803 | 4.401 | 3.926 |
-| level=range_top ramp=10u | 0.3533 | 6.896 | 330.3 | 1.977 |
-| level=range_top ramp=10n | 0.3604 | 186.4 | 334.1 | 1.977 |
+| level=range_bottom ramp=10u | 1.692 | 7.526 | 4.362 | 3.927 |
+| level=range_bottom ramp=10n | 1.711 | 7.803 | 4.401 | 3.926 |
+| level=range_top ramp=10u | 0.2762 | 6.726 | 5.751 | 2.082 |
+| level=range_top ramp=10n | 0.2839 | 7.405 | 5.927 | 2.082 |
 
 ## Minimum line capacitance
 
-The neutraliser places a negative capacitance on the line, so a line that is too short leaves the sampling node with a negative net capacitance, and the node can become unstable. We state a minimum line capacitance of 1.5 pF (corner tt). The figure comes from build/scratch/long.csv, which `make long` writes, with the source "scratch value with no measurement behind it" and the run "none".
+The neutraliser places a negative capacitance on the line, so a line that is too short leaves the sampling node with a negative net capacitance, and the node can become unstable. We state a minimum line capacitance of 1 pF (corner ss_cold). The figure comes from doc/long.csv, which `make long` writes, with the source "smallest line that settles on transistors at the model's tightest corner" and the run "make long of 2026-12-24 at 1152948".
 
 ## Noise
 
-ngspice has no periodic noise analysis, and its devices are silent in transient. The noise of the sampled signal is therefore an estimate from .noise, the rms noise at the hold node with the channel in track at tt, given beside the kT/C noise of the hold node. We read both figures from build/scratch/noise/spec/noise/tt/run.log, dated 2026-12-24.
+ngspice has no periodic noise analysis, and its devices are silent in transient. The noise of the sampled signal is therefore an estimate from .noise: the rms noise at the hold node with the channel in track at tt, integrated from 1 kHz to 20 GHz, with the share of each block. The .noise operating point holds trk high, so the switch is on but not boosted. We read the figures from build/noise/spec/noise/tt/post.log, dated 2026-12-24.
 
-| quantity | value | unit |
+| source | rms noise at the hold node, estimate from .noise | unit |
 |---|---|---|
-| hold node noise in track, rms, estimate from .noise | 123.4 | uV |
-| kT/C of the hold node, rms | 91 | uV |
+| whole channel | 353.1 | uV |
+| neutraliser (nic) | 341.1 | uV |
+| pixel source resistance | 47.98 | uV |
+| switch | 76.56 | uV |
+| bias | 10.1 | uV |
+| buffer | 7.99 | uV |
+| rsil resistors (bias and nic) | 21.57 | uV |
+
+The largest share is that of the neutraliser. The rsil resistors make noise in this run (the bench fails if they are silent), so the kit's resistor noise is included.
 
 ## Known limits
 
@@ -182,47 +181,29 @@ The open items stand in signoff/pending, which we read when the datasheet was ma
 
 | item | reason |
 |---|---|
-| `model` | the real-number SystemVerilog model and its fit from block runs are not built yet |
-| `logic_bench` | the sequencer's self-checking bench around the model is not built yet |
-| `logic_reset` | the reset test of the sequencer in Icarus is not built yet |
-| `flow` | the stock OpenROAD flow script for th_seq is not built yet |
-| `fault_logic` | no planted logic fault yet |
-| `datasheet` | the datasheet is not written yet |
-| `offset_trim` | the trim current beside the Z pull-down and its trim search are not built; the column offset is 12.6 mV at 1 sigma against 3 mV (doc/notes/column-offset.md) |
+| `offset_trim` | the trim current beside the Z pull-down and its trim search are not built; the column offset is 16.1 mV at 1 sigma against 3 mV (doc/notes/column-offset.md) |
 | `enable_bench` | power-up with x preset to the supply is not built yet; supply ramps from zero are in the powerup row |
-| `long_sweeps` | make long runs the corner crossings only; the line capacitance sweep down to instability and full linearity are not built yet |
 | `conveyor_revision` | the planned conveyor revision was built three times on scratch netlists and not landed, since each attempt missed more rows than the landed conveyor (doc/notes/conveyor-revision-attempts.md); the range ends it was to close stay open (doc/range.md) |
-| `crossings` | the crossing run of 2026-12-24 (doc/crossings.md) misses q_30mhz at every crossing (0.25 at ff_hot_low, 0.34 at ss_hot_bcs, 2.0 at ff_cold_wcs, 6.9 at ss_cold_high) and settle at ff_hot_low (33.7 ns) and ss_hot_bcs (no settled rising step), all from the range ends of the landed conveyor (doc/notes/crossings-misses.md) |
+| `crossings` | the crossing run of make long on 2026-12-24 at f847ee1 (doc/crossings.md) misses q_30mhz at every crossing (0.25 at ff_hot_low, 0.34 at ss_hot_bcs, 2.0 at ff_cold_wcs, 7.0 at ss_cold_high) and settle at ff_hot_low (33.7 ns) and ss_hot_bcs (49.2 ns), all from the range ends of the landed conveyor (doc/notes/crossings-misses.md) |
 
-### Rows whose bench is not built yet
-
-| item | figure in this run | reason |
-|---|---|---|
-| `atinc:spec:model_bandwidth` | not measured | the model bench is not built yet |
-| `atinc:spec:logic_bench` | not measured | the sequencer's bench is not built yet |
-| `atinc:spec:logic_reset` | not measured | the reset test is not built yet |
-| `atinc:spec:flow_slack` | not measured | the flow script is not built yet |
-| `atinc:spec:flow_violations` | not measured | the flow script is not built yet |
-
-### Rows not met yet (sign-off run of .ci/run on a clean clone, 2026-12-24, extracted nic, schematic bias, switch and buffer)
+### Rows not met yet (sign-off run of .ci/run on a clean clone of 9ca3e2d, 2026-12-24, extracted nic, schematic bias, switch and buffer)
 
 | item | figure in this run | reason |
 |---|---|---|
-| `atinc:spec:bandwidth` | 33.11 MHz at ss_cold | 33.1 MHz at ss_cold (123.8 MHz at tt, 117.9 at ss_hot, 121.9 at ff_cold), entered from hold with the switch boosted; at ss_cold the neutraliser latches with the line at 0.68 V and the 2 um recovery clamp cannot release it; an 8 um clamp did in a scratch copy but is not drawn yet (doc/notes/neutraliser-latch-ss-cold.md) |
-| `atinc:spec:q_30mhz` | 1.817 at ff_cold | 1.82 at ff_cold, 2.08 at ss_cold, 2.55 at ss_hot, 7.68 at tt, extracted nic; set by the range ends, where the X and Z signal devices reach their knee at 0.12 V and the pair's tail leaves saturation at 0.52 V (doc/range.md); three revision attempts did not close it (doc/notes/conveyor-revision-attempts.md) |
-| `atinc:spec:q_at_f45` | 0.4434 at tt | 0.44 at tt, extracted nic; the Z stage's own drain capacitance on the line (doc/notes/q-at-f45.md); the cascoded Z source that would cut it is not built |
-| `atinc:spec:sfdr` | 40.82 dB at ss_hot | 40.8 dB at ss_hot, 44.0 at tt, 44.2 at ff_cold, 45.8 at ss_cold; the neutralised capacitance spreads 0.27 pF over the range at tt against a 33 fF budget, from the range ends |
-| `atinc:spec:function` | 9.781 mV at ss_hot | 9.78 mV at ss_hot, 7.03 at ss_cold, 3.64 at ff_cold (2.39 at tt); the range ends and the column offset at the slow corners (doc/notes/column-offset.md) |
-| `atinc:spec:overdrive_recovery` | 5.182 mV at ss_hot | 5.18 mV at ss_hot, 3.23 at ss_cold (0.77 at tt, 2.07 at ff_cold); the same range-end loss as the function row |
-| `atinc:spec:column_offset` | 12.78 mV at tt, sigma of 20 samples | 12.6 mV at 1 sigma over 20 seeds at tt; the X and Z pull-downs at L = 0.13 um carry most of it; the trim is not built (doc/notes/column-offset.md) |
-| `atinc:spec:powerup` | 334.1 mV at ss_cold level=range_top ramp=10n | 334 mV at ss_cold and 186 mV at ss_hot with the line at 0.52 V, where the column latches after the ramp (doc/notes/powerup-latch.md); 3.9 mV to 7.8 mV in the other slow and fast cases, 1.71 mV at tt |
+| `atinc:spec:q_30mhz` | 1.82 at ff_cold | 1.82 at ff_cold, 2.30 at ss_cold, 2.67 at ss_hot, 7.98 at tt, extracted nic; set by the range ends, where the X and Z signal devices reach their knee at 0.12 V and the pair's tail leaves saturation at 0.52 V (doc/range.md); three revision attempts did not close it (doc/notes/conveyor-revision-attempts.md) |
+| `atinc:spec:q_at_f45` | 0.4432 at tt | 0.44 at tt, extracted nic; the Z stage's own drain capacitance on the line (doc/notes/q-at-f45.md); the cascoded Z source that would cut it is not built |
+| `atinc:spec:sfdr` | 41.04 dB at ss_hot | 41.0 dB at ss_hot, 44.1 at tt, 44.2 at ff_cold, 46.6 at ss_cold; the neutralised capacitance spreads over the range far beyond its 33 fF budget, from the range ends; the model's 1024-sample spectrum gives 36.2 dB to 44.5 dB (doc/long.md) |
+| `atinc:spec:function` | 9.777 mV at ss_hot | 9.78 mV at ss_hot, 5.90 at ss_cold, 3.64 at ff_cold (2.39 at tt); the range ends and the column offset at the slow corners (doc/notes/column-offset.md) |
+| `atinc:spec:overdrive_recovery` | 5.005 mV at ss_hot | 5.01 mV at ss_hot, 3.03 at ss_cold (0.75 at tt, 2.07 at ff_cold); the same range-end loss as the function row |
+| `atinc:spec:column_offset` | 16.11 mV at tt, sigma of 20 samples | 16.1 mV at 1 sigma over 20 seeds at tt (15.2 mV to 15.6 mV at each of the bottom, middle and top); the X and Z pull-downs at L = 0.13 um carry most of it; the trim is not built (doc/notes/column-offset.md) |
+| `atinc:spec:powerup` | 7.803 mV at ss_hot level=range_bottom ramp=10n | 7.80 mV at ss_hot, 5.93 at ss_cold, 3.93 at ff_cold (1.71 at tt); the latch after a fast ramp is gone with the clamp into fold2 (doc/notes/neutraliser-latch-ss-cold.md), and the 10 us and 10 ns ramps now agree within 0.7 mV in every case, so what is left is the static error of the function row |
 
 ### Drawn core on its own
 
 | item | reason |
 |---|---|
 | `nic:spec:q_30mhz` | tool: signoff printed "bias has no layout yet; missed on the schematic" and judges the row only on the schematic item, since bias is not drawn; the atinc configuration runs the same zin bench on the extracted nic with the schematic bias, and its figures are those of atinc:spec:q_30mhz |
-| `nic:spec:q_30mhz/schematic` | 1.82 at ff_cold, 2.08 at ss_cold, 2.55 at ss_hot, 7.68 at tt, extracted nic with the schematic bias; set by the range ends (doc/range.md) |
+| `nic:spec:q_30mhz/schematic` | 1.82 at ff_cold, 2.30 at ss_cold, 2.67 at ss_hot, 7.98 at tt, extracted nic with the schematic bias; set by the range ends (doc/range.md) |
 
 ## Plots
 
@@ -230,11 +211,11 @@ Every plot is drawn from the bench data of the run above, by doc/datasheet.tcl a
 
 ![settling](img/datasheet_settle.png)
 
-Hold node error after the slower full-scale step at tt (rising, 11.97 ns) and at ss_cold (rising, 11.43 ns), the slowest of the other corners, with the ±1 mV band.
+Hold node error after the slower full-scale step at tt (rising, 11.91 ns) and at ss_hot (rising, 11.23 ns), the slowest of the other corners, with the ±1 mV band.
 
 ![neutraliser](img/datasheet_zin.png)
 
-The magnitude |Z_IN| and Q of the neutraliser's input at tt, at mid-range (0.32 V) and at both ends of the signal range, with Q = 8 marked. Q at 30 MHz is 7.677 at the worst of the 5 levels that the bench runs.
+The magnitude |Z_IN| and Q of the neutraliser's input at tt, at mid-range (0.32 V) and at both ends of the signal range, with Q = 8 marked. Q at 30 MHz is 7.981 at the worst of the 5 levels that the bench runs.
 
 ![bandwidth](img/datasheet_bw.png)
 
@@ -242,7 +223,7 @@ Source-to-hold response in track at every corner, normalised to its lowest frequ
 
 ![spectrum](img/datasheet_sfdr.png)
 
-Spectrum of 64 samples at the buffer output at tt, in dB against the tone (SFDR 44.01 dB).
+Spectrum of 64 samples at the buffer output at tt, in dB against the tone (SFDR 44.09 dB).
 
 ![drawn core](img/nic_layout.png)
 
