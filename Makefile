@@ -60,6 +60,7 @@ MODEL_CORNERS := tt ss_hot ss_cold ff_cold
 model: all
 	rm -rf build/model
 	mkdir -p build/model
+	git describe --always --dirty > build/model/commit.txt
 	for corner in $(MODEL_CORNERS); do \
 	  signoff sim $(CONFIG) model --corner $$corner --out build/model/$$corner > build/model/$$corner.txt 2>&1 & \
 	done; wait

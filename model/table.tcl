@@ -76,7 +76,8 @@ lappend lines "- The line is fed from the source through R_SOURCE and carries C_
 lappend lines "The parameters come from block runs at each corner (model/nic_fit.spice, model/switch_fit.spice and model/buffer_fit.spice), through signoff's header and netlists, so the neutraliser is Magic's extraction of the drawn nic." \
     "The neutraliser is read at 90 MHz. The source and the line are those of the bw bench, and the wiring is the channel level's estimate." \
     "The `model` bench then runs the bw bench's tones through the model and through the transistor channel, and compares the two bandwidths." ""
-lappend lines "The figures below come from `signoff sim signoff/atinc.toml model` at each corner, run by `make model` on [lindex [lsort $dates] end]." ""
+set commit [string trim [slurp [file join $folder commit.txt]]]
+lappend lines "The figures below come from `signoff sim signoff/atinc.toml model` at each corner, run by `make model` at commit $commit on [lindex [lsort $dates] end]." ""
 
 set header "| quantity | unit | [join $corners { | }] |"
 lappend lines $header "|---|---|[string repeat ---| [llength $corners]]"
