@@ -15,21 +15,21 @@ The parameters come from block runs at each corner (model/nic_fit.spice, model/s
 The neutraliser is read at 90 MHz. The source and the line are those of the bw bench, and the wiring is the channel level's estimate.
 The `model` bench then runs the bw bench's tones through the model and through the transistor channel, and compares the two bandwidths.
 
-The figures below come from `signoff sim signoff/atinc.toml model` at each corner, run by `make model` on 2026-12-24.
+The figures below come from `signoff sim signoff/atinc.toml model` at each corner, run by `make model` at commit 956dc95 on 2026-12-24.
 
 | quantity | unit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
 | line, wiring and switch input (C_LINE) | pF | 2.058 | 2.056 | 2.056 | 2.059 |
-| neutralised capacitance (C_NEUTRAL) | pF | 1.217 | 1.412 | 1.417 | 1.083 |
-| follower bandwidth w0/2pi (F0) | MHz | 212.2 | 137.9 | 193 | 308.3 |
+| neutralised capacitance (C_NEUTRAL) | pF | 1.217 | 1.412 | 1.422 | 1.083 |
+| follower bandwidth w0/2pi (F0) | MHz | 212.3 | 138 | 193 | 308.2 |
 | switch on-resistance (R_ON) | Ohm | 277.9 | 394.7 | 356.9 | 222.5 |
 | hold node (C_HOLD) | pF | 0.5353 | 0.5821 | 0.6151 | 0.489 |
 | pedestal (PEDESTAL) | mV | 0.3391 | 0.3208 | 0.3096 | 0.4041 |
 | buffer gain (GAIN) |  | 0.9548 | 0.9536 | 0.9506 | 0.9547 |
 | buffer offset (OFFSET) | mV | 385.9 | 396.3 | 483.1 | 371.1 |
-| source-to-hold bandwidth, transistors | MHz | 123.8 | 117.9 | 33.11 | 121.9 |
-| source-to-hold bandwidth, model | MHz | 118.9 | 112.2 | 122 | 118 |
-| model against transistors | % | 3.972 | 4.879 | 268.6 | 3.196 |
+| source-to-hold bandwidth, transistors | MHz | 123.8 | 117.9 | 131.5 | 121.8 |
+| source-to-hold bandwidth, model | MHz | 118.9 | 112.2 | 122.3 | 118 |
+| model against transistors | % | 3.931 | 4.801 | 7.011 | 3.138 |
 
 The parameters as the model takes them, in SI units:
 
@@ -41,12 +41,12 @@ The parameters as the model takes them, in SI units:
 | `V_MID` | 0.32 | 0.32 | 0.32 | 0.32 |
 | `V_LOW` | 0.12 | 0.12 | 0.12 | 0.12 |
 | `V_HIGH` | 0.52 | 0.52 | 0.52 | 0.52 |
-| `C_NEUTRAL` | 1.217e-12 | 1.412e-12 | 1.4169e-12 | 1.0831e-12 |
-| `C_NEUTRAL_D1` | 9.4625e-13 | 1.8345e-12 | 1.4466e-12 | 6.7513e-13 |
-| `C_NEUTRAL_D2` | -3.8746e-12 | -2.4699e-12 | 2.3434e-12 | -2.5932e-12 |
-| `F0` | 2.1215e+08 | 1.3788e+08 | 1.9298e+08 | 3.0833e+08 |
-| `F0_D1` | 1.667e+08 | -3.6709e+07 | -1.9653e+08 | 4.0198e+08 |
-| `F0_D2` | -7.3163e+08 | -7.7424e+08 | -1.375e+09 | -1.8758e+09 |
+| `C_NEUTRAL` | 1.2169e-12 | 1.4123e-12 | 1.4219e-12 | 1.0834e-12 |
+| `C_NEUTRAL_D1` | 9.2829e-13 | 1.7819e-12 | 1.3009e-12 | 6.5525e-13 |
+| `C_NEUTRAL_D2` | -3.9962e-12 | -2.837e-12 | 1.3141e-12 | -2.7311e-12 |
+| `F0` | 2.1233e+08 | 1.3805e+08 | 1.9298e+08 | 3.0821e+08 |
+| `F0_D1` | 1.7085e+08 | -3.5584e+07 | -1.9182e+08 | 4.1786e+08 |
+| `F0_D2` | -6.9833e+08 | -7.5756e+08 | -1.3353e+09 | -1.7678e+09 |
 | `R_ON` | 277.94 | 394.72 | 356.93 | 222.49 |
 | `R_ON_D1` | 94.221 | 146.65 | 172.77 | 65.181 |
 | `R_ON_D2` | -0.90714 | 2.8857 | -4.7286 | 1.8071 |
@@ -61,7 +61,7 @@ The row model_bandwidth (at most 10 %) as signoff judged it. Signoff says "on th
 
 | corner | verdict |
 |---|---|
-| tt | met on the schematic: 3.97191 % (at most 10) at tt |
-| ss_hot | met on the schematic: 4.87923 % (at most 10) at ss_hot |
-| ss_cold | missed on the schematic: 268.608 % (at most 10) at ss_cold |
-| ff_cold | met on the schematic: 3.19557 % (at most 10) at ff_cold |
+| tt | met on the schematic: 3.93086 % (at most 10) at tt |
+| ss_hot | met on the schematic: 4.80076 % (at most 10) at ss_hot |
+| ss_cold | met on the schematic: 7.01119 % (at most 10) at ss_cold |
+| ff_cold | met on the schematic: 3.1376 % (at most 10) at ff_cold |

@@ -43,7 +43,8 @@ gives:
 ## Third run
 
 With the recovery clamp into fold2 (note neutraliser-latch-ss-cold), the run
-of `make long` on 2026-12-24 at commit f847ee1 in doc/crossings.md gives:
+of `make long` on 2026-12-24 at commit f847ee1 gives the following, and the
+run at 956dc95 in doc/crossings.md gives the same figures:
 
 - Phase margin 64 to 66 degrees, start-up 0.87 or more and hold error at most
   0.35 mV at every crossing.
