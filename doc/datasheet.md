@@ -155,7 +155,7 @@ Row `powerup` at each of its points:
 
 ## Minimum line capacitance
 
-The neutraliser places a negative capacitance on the line, so a line that is too short leaves the sampling node with a negative net capacitance, and the node can become unstable. We state a minimum line capacitance of 1 pF (corner ss_cold). The figure comes from doc/long.csv, which `make long` writes, with the source "smallest line that settles on transistors at the model's tightest corner" and the run "make long of 2026-12-24 at 1152948".
+The neutraliser places a negative capacitance on the line, so a line that is too short leaves the sampling node with a negative net capacitance, and the node can become unstable. We state a minimum line capacitance of 1 pF (corner ss_cold). The figure comes from doc/long.csv, which `make long` writes, with the source "smallest line that settles on transistors at the model's tightest corner" and the run "make long of 2026-12-24 at 956dc95-dirty".
 
 ## Noise
 
@@ -184,7 +184,7 @@ The open items stand in signoff/pending, which we read when the datasheet was ma
 | `offset_trim` | the trim current beside the Z pull-down and its trim search are not built; the column offset is 16.1 mV at 1 sigma against 3 mV (doc/notes/column-offset.md) |
 | `enable_bench` | power-up with x preset to the supply is not built yet; supply ramps from zero are in the powerup row |
 | `conveyor_revision` | the planned conveyor revision was built three times on scratch netlists and not landed, since each attempt missed more rows than the landed conveyor (doc/notes/conveyor-revision-attempts.md); the range ends it was to close stay open (doc/range.md) |
-| `crossings` | the crossing run of make long on 2026-12-24 at f847ee1 (doc/crossings.md) misses q_30mhz at every crossing (0.25 at ff_hot_low, 0.34 at ss_hot_bcs, 2.0 at ff_cold_wcs, 7.0 at ss_cold_high) and settle at ff_hot_low (33.7 ns) and ss_hot_bcs (49.2 ns), all from the range ends of the landed conveyor (doc/notes/crossings-misses.md) |
+| `crossings` | the crossing run of make long on 2026-12-24 at 956dc95 (doc/crossings.md) misses q_30mhz at every crossing (0.25 at ff_hot_low, 0.34 at ss_hot_bcs, 2.0 at ff_cold_wcs, 7.0 at ss_cold_high) and settle at ff_hot_low (33.7 ns) and ss_hot_bcs (49.2 ns), all from the range ends of the landed conveyor (doc/notes/crossings-misses.md) |
 
 ### Rows not met yet (sign-off run of .ci/run on a clean clone of 9ca3e2d, 2026-12-24, extracted nic, schematic bias, switch and buffer)
 
@@ -204,6 +204,12 @@ The open items stand in signoff/pending, which we read when the datasheet was ma
 |---|---|
 | `nic:spec:q_30mhz` | tool: signoff printed "bias has no layout yet; missed on the schematic" and judges the row only on the schematic item, since bias is not drawn; the atinc configuration runs the same zin bench on the extracted nic with the schematic bias, and its figures are those of atinc:spec:q_30mhz |
 | `nic:spec:q_30mhz/schematic` | 1.82 at ff_cold, 2.30 at ss_cold, 2.67 at ss_hot, 7.98 at tt, extracted nic with the schematic bias; set by the range ends (doc/range.md) |
+
+### Project tools
+
+| item | reason |
+|---|---|
+| `before_stop_hook` | the before-stop hook that comes with the shared plan runs .ci/run in the working tree, because the backquoted `bash .ci/run` in its unquoted here-document is a command substitution; run once with a time limit, it started make clean and make test in the working tree and was stopped, and its checks were made by hand |
 
 ## Plots
 
