@@ -195,7 +195,7 @@ set limit [lindex [dict get $results $tightest line] 0]
 
 # The model's limit with 20 % margin, rounded up to 50 fF, is the first line
 # checked on transistors at that corner. Lines 15 % apart follow up to the
-# bench's own, and the stated minimum is the smallest one from which every
+# bench's own, and the figure kept is the smallest one from which every
 # larger one settles.
 set bench_line [model::element benches/bw.spice cline]
 set first [expr {ceil($limit * 1.2 / 50e-15) * 50e-15}]
@@ -272,9 +272,9 @@ foreach line $candidates swing $checks verdict $states {
 }
 lappend lines ""
 if {$stated eq {}} {
-    lappend lines "The transistor channel does not settle even with the bench's own line at $tightest, so no minimum line is stated." ""
+    lappend lines "The transistor channel does not settle even with the bench's own line at $tightest." ""
 } else {
-    lappend lines [format "We state a minimum line of %.2f pF, the smallest line of the table from which every larger one settles on transistors at %s." [expr {$stated * 1e12}] $tightest]
+    lappend lines [format "The smallest line of the table from which every larger one settles on transistors at %s is %.2f pF. It holds at that corner and at mid-range alone, so it is not a minimum line of the channel." $tightest [expr {$stated * 1e12}]]
     if {$stated > $first} {
         lappend lines [format "The model's limit is %.0f %% below it. The model's neutraliser is a single pole fitted at 90 MHz, so it is not expected to hold at the frequency where the node rings, and the difference was not studied further." [expr {100 * (1 - $limit / $stated)}]]
     }

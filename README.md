@@ -4,7 +4,8 @@ Atinc is the track-and-hold front end of one column of an image-sensor readout
 on IHP SG13G2. The pixel drives a column line of 2 pF through about 1 kOhm,
 which alone would take 16 ns to settle a 0.4 V step to 1 mV. A class-A CCII+
 in negative impedance converter connection, loaded by a cap_cmim, puts about
--1.0 pF to -1.3 pF on the line and cancels about half of it. A bootstrapped NMOS
+-1.0 pF to -1.3 pF on the line at mid-range, and less toward the range bottom,
+and cancels about half of it. A bootstrapped NMOS
 switch samples the line onto a 0.5 pF hold node, and a PMOS source follower at
 40 uA drives the column converter's 1 pF sampling capacitor. A small
 SystemVerilog sequencer makes the track phase from the 60 MHz chip clock, so
@@ -141,8 +142,12 @@ Its parameters come from block runs at each corner, and doc/model.md lists
 them. `make long` runs the model for what is too long for CI (doc/long.md):
 its 1024-sample SFDR is 36.2 dB to 44.5 dB over the corners, in line with the
 transistors' 64-sample figures. The smallest line capacitance that the model
-keeps stable is 0.56 pF at ss_cold, and on transistors at that corner the line
-settles from 1.0 pF up, which is the minimum line that the datasheet states.
+keeps stable is 0.56 pF at ss_cold, and on transistors at that corner and at
+mid-range the line settles from 1.0 pF up. That is a result of one corner and
+one level, not a minimum. The channel is specified with its 2 pF line. A 1 pF
+line oscillates in hold at the top of the range at ss, 1.32 V, -20 C (66 mV
+peak to peak on the line, a scratch run of the `linecap` bench with the pixel
+at 0.52 V on 2026-12-25, extracted nic), so no smaller line is supported.
 The noise at the hold node in track is an estimate from `.noise` (ngspice has
 no periodic noise analysis), 353 uV rms at tt, mostly from the neutraliser.
 

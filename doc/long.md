@@ -39,7 +39,7 @@ The model's limit is highest at ss_cold (0.559 pF). The transistor channel at th
 | 1.850 | 0.006 | 0.006 | 2.76 | 2.78 | settles |
 | 2.000 | 0.006 | 0.0059 | 2.76 | 2.78 | settles |
 
-We state a minimum line of 1.00 pF, the smallest line of the table from which every larger one settles on transistors at ss_cold.
+The smallest line of the table from which every larger one settles on transistors at ss_cold is 1.00 pF. It holds at that corner and at mid-range alone, so it is not a minimum line of the channel.
 The model's limit is 44 % below it. The model's neutraliser is a single pole fitted at 90 MHz, so it is not expected to hold at the frequency where the node rings, and the difference was not studied further.
 The other corners were not checked on transistors, so their order comes from the model alone.
 

@@ -53,6 +53,9 @@ run at 956dc95 in doc/crossings.md gives the same figures:
 - Settling 33.7 ns at ff_hot_low and 49.2 ns at ss_hot_bcs, where the rising
   step now settles within its track phase. 12.8 ns at ss_cold_high and
   11.0 ns at ff_cold_wcs.
+- At ss_hot_bcs the channel latches over the upper part of the range and
+  after a fast supply ramp, with the line held near the supply and x at the
+  rail.
 
 ## Fix
 
