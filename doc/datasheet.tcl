@@ -921,15 +921,22 @@ set bw_row [dict get $bw_spec name]
 set bw_files {}
 set bw_labels {}
 foreach corner $corner_names {
-    set path [need $run/spec/bw/$corner/bw.dat "bandwidth data at $corner"]
-    if {[catch {
-        set rows [lsort -real -index 0 [measure::read_rows $path 3]]
-        set bandwidth [measure::bandwidth_mhz $path $rows]
-    } message]} {
-        fail_in $path $message
+    set worst {}
+    foreach level {0.122 0.32 0.518} {
+        set path [need $run/spec/bw/$corner/bw_$level "bandwidth data at $corner and $level V"]
+        if {[catch {
+            set rows [lsort -real -index 0 [measure::read_rows $path 3]]
+            set bandwidth [measure::bandwidth_mhz $path $rows]
+        } message]} {
+            fail_in $path $message
+        }
+        if {$worst eq {} || $bandwidth < [lindex $worst 0]} {
+            set worst [list $bandwidth $level $rows]
+        }
     }
+    lassign $worst bandwidth level rows
     if {![same $bandwidth [value_at $bw_row $corner]]} {
-        fail "$path gives [figure_text $bandwidth] MHz, the run's figure at $corner is [figure_text [value_at $bw_row $corner]] MHz"
+        fail "the bw data at $corner gives [figure_text $bandwidth] MHz, the run's figure is [figure_text [value_at $bw_row $corner]] MHz"
     }
     lassign [lindex $rows 0] -> input output
     set reference [expr {$output / $input}]
@@ -938,7 +945,7 @@ foreach corner $corner_names {
         list [format %.5g [expr {$frequency / 1e6}]] [format %.5g [expr {20 * log10($output / $input / $reference)}]]
     }]
     lappend bw_files [write_data bw_$corner $points]
-    lappend bw_labels "$corner, [figure_text $bandwidth] MHz"
+    lappend bw_labels "$corner at $level V, [figure_text $bandwidth] MHz"
 }
 plot bw "Source to hold node in track, $run_name, $extracted_label" [dict create \
     files [join $bw_files {;}] labels [join $bw_labels {;}] limit_mhz [dict get $bw_spec min]]
@@ -994,7 +1001,8 @@ para "Atinc is the track-and-hold front end of one column of an image-sensor rea
     "The pixel drives the column line through its source resistance, and a bootstrapped NMOS switch samples the line onto a 0.5 pF hold node." \
     "A PMOS source follower at 40 uA drives the column converter's sampling capacitor, and the sequencer `th_seq` makes the track phase from the chip clock."
 para "Alone, the line's RC would settle a full-scale step too slowly for the track phase." \
-    "We cancel about half of the line capacitance with a negative capacitor of about -1.0 pF to -1.3 pF at mid-range, and less toward the range bottom." \
+    "We cancel about half of the line capacitance with a negative capacitor of about -1.1 pF to -1.35 pF at mid-range." \
+    "Toward the range bottom the figure moves away from that, because the X and Z pull-downs reach their knee there." \
     "It is a class-A CCII+ in negative impedance converter connection, loaded by a 1 pF cap_cmim, and it is on whenever the channel is powered." \
     "Because the conveyor's follower has a finite bandwidth w0, the neutraliser also carries a negative resistance, and its Q is w0/w (\"Parasitic Resistance in Non-Foster Circuits Caused by Current Conveyor Frequency Response\", IEEE SoutheastCon 2014, Section II)."
 set schematics [lmap cell [dict get $project library cells] {expr {$cell in $drawn ? [continue] : $cell}}]

@@ -7,7 +7,7 @@ proc bench_tones {} {
     set channel [open [file join $model::root benches bw.spice]]
     set text [read $channel]
     close $channel
-    if {![regexp -line {^foreach tone (.+)$} $text -> tones] || [llength $tones] < 3} {
+    if {![regexp -line {^\s*foreach tone (.+)$} $text -> tones] || [llength $tones] < 3} {
         error "benches/bw.spice has no loop over tones"
     }
     return $tones
@@ -23,9 +23,11 @@ measure::main model {
     close $channel
 
     # TRANSISTORS
+    # The model's tone is centred at mid-range, so it is compared with the
+    # bench's mid-range level, and the bench runs that level alone.
     set channel [file join $folder channel]
-    model::run_deck benches/bw.spice $channel
-    set channel_mhz [measure::bandwidth_mhz $channel/bw.dat [measure::read_rows $channel/bw.dat 3]]
+    model::run_deck benches/bw.spice $channel {{foreach level 0.122 0.32 0.518} {foreach level 0.32}}
+    set channel_mhz [measure::bandwidth_mhz $channel/bw_0.32 [measure::read_rows $channel/bw_0.32 3]]
 
     # MODEL
     set simulation [file join $folder model]

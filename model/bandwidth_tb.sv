@@ -1,4 +1,4 @@
-// Source-to-hold tone of the channel model, stimulus as in the bw bench.
+// Source-to-hold tone of the channel model at the bw bench's frequencies.
 `timescale 1ns / 1fs
 
 module bandwidth_tb #(

@@ -42,8 +42,10 @@ proc model::element {path name} {
 
 # DECKS
 # A deck of the project gets the corner's header and netlist after its title
-# line, and relative includes are made absolute.
-proc model::run_deck {deck folder} {
+# line, and relative includes are made absolute. Each pair of lines in
+# replace swaps one whole line of the deck for another, and a line that is not
+# in the deck is an error.
+proc model::run_deck {deck folder {replace {}}} {
     variable root
     file mkdir $folder
     file copy -force [file join [environment PDK_ROOT] ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
@@ -54,6 +56,13 @@ proc model::run_deck {deck folder} {
     set body [list [lindex $lines 0] \
         ".include [environment SIGNOFF_HEADER]" \
         ".include [environment SIGNOFF_NETLIST]"]
+    foreach {from to} $replace {
+        set index [lsearch -exact $lines $from]
+        if {$index < 0} {
+            error "$deck has no line \"$from\""
+        }
+        lset lines $index $to
+    }
     foreach line [lrange $lines 1 end] {
         if {[regexp {^\.include\s+([^/\s]\S*)$} $line -> path]} {
             set line ".include [file join $root $path]"

@@ -500,6 +500,18 @@ test bw-1.3 {peaking before the fall} -body {
     list [lindex $result 0] [near [figure $result f3db_mhz] [expr {100 * sqrt((1 + sqrt(5)) / 2)}] 2e-3]
 } -result {0 ok}
 
+test bw-3.1 {several levels, the narrower one first and last} -body {
+    set wide [bw_case bw_wide.dat $pole_frequencies $single_pole]
+    set narrow [bw_case bw_narrow_pole.dat $pole_frequencies {{frequency} {expr {0.9 / sqrt(1 + ($frequency / 90e6) ** 2)}}}]
+    set narrowest [expr {90 * sqrt(1 + 2 / 90.0 ** 2)}]
+    list [near [figure [run bw $narrow $wide] f3db_mhz] $narrowest 2e-3] \
+        [near [figure [run bw $wide $narrow] f3db_mhz] $narrowest 2e-3]
+} -result {ok ok}
+
+test bw-3.2 {one of several files missing} -body {
+    lrange [run bw [file join $scratch bw_wide.dat] [file join $scratch none.dat]] 0 1
+} -result {1 {}}
+
 test bw-2.1 {input and output swapped} -body {
     set inverse {{frequency} {expr {sqrt(1 + ($frequency / 150e6) ** 2) / 0.9}}}
     lrange [run bw [bw_case bw_swapped.dat $pole_frequencies $inverse]] 0 1
