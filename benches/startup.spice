@@ -7,13 +7,13 @@ vdd vdd 0 pwl(0 0 {ramp} {vdd})
 
 * CHANNEL AT REST
 * The line sits at mid-range through the pixel's 1 kOhm. The switch holds
-* from power-up and is clocked at 30 MS/s from 28.9 us, so the currents are
+* from power-up and is clocked at 30 MS/s from 29.45 us, so the currents are
 * measured over whole sample periods of normal operation. A clock through the
 * whole run would take minutes.
 vpixel pixel 0 0.32
 rpixel pixel col 1k
 cline col 0 2p
-vtrack track 0 pulse(0 {vdd} 28.9u 100p 100p 16.567n 33.333n)
+vtrack track 0 pulse(0 {vdd} 29.45u 100p 100p 16.567n 33.333n)
 rtrack track trk 100
 cload out 0 1p
 xchannel col out trk vdd 0 channel
@@ -39,9 +39,9 @@ let kick_worst = 0
 foreach time 10u 10n
   alterparam ramp=$time
   reset
-  tran 1n 30u uic
-  meas tran iref_end avg i(vprobe) from=29u to=30u
-  meas tran kick_end avg i(vkick) from=29u to=30u
+  tran 10n 30u uic
+  meas tran iref_end avg i(vprobe) from=29.5u to=30u
+  meas tran kick_end avg i(vkick) from=29.5u to=30u
   let ratio = -iref_end/20u
   if ratio < iref_worst
     let iref_worst = ratio

@@ -3,7 +3,7 @@
 
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
-xbias vbn vbp vdd 0 bias
+xbias vbn vbp vbt vbx vbcn vdd 0 bias
 
 * LINE FROM A DC SOURCE
 * The line is held by a source, so the Z to Y loop stays out of the measurement.
@@ -12,7 +12,7 @@ vline in 0 {level}
 * LOOP BREAK
 * xs is a gate, so injecting a voltage there is exact. The 1 kH path closes
 * the loop at DC only.
-xnic in x xs vbn vbp vdd 0 nic
+xnic in x xs vbn vbt vbx vbcn vdd 0 nic
 lclose x xs 1k
 cinject xs drive 1
 vdrive drive 0 dc 0 ac 1

@@ -2,11 +2,11 @@
 
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
-xbias vbn vbp vdd 0 bias
+xbias vbn vbp vbt vbx vbcn vdd 0 bias
 
 * LINE AND HOLD LEVEL
 vline in 0 0.32
-xnic in x x vbn vbp vdd 0 nic
+xnic in x x vbn vbt vbx vbcn vdd 0 nic
 xbuffer in out vbp vdd 0 buffer
 cload out 0 1p
 

@@ -3,7 +3,7 @@
 
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
-xbias vbn vbp vdd 0 bias
+xbias vbn vbp vbt vbx vbcn vdd 0 bias
 
 * LINE HELD AT A DC LEVEL
 * The 1 kH feed holds the level at DC and is open from 1 MHz up.
@@ -11,7 +11,7 @@ vline line 0 {level}
 lfeed line in 1k
 iprobe 0 in dc 0 ac 1
 
-xnic in x x vbn vbp vdd 0 nic
+xnic in x x vbn vbt vbx vbcn vdd 0 nic
 
 .control
 set num_threads=1

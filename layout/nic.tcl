@@ -166,7 +166,7 @@ foreach x [list 2.66 [expr {$::rowend - 0.46 - 0.66}]] {
 tie p 1.5 50.5 [expr {$y + 3.6}]
 tie p 1.5 50.5 [expr {$y - 3.3}]
 
-# CASCODES M5 M6, DIODE M10, CLAMP MR
+# CASCODES M5 M6, CLAMP MR
 set y 21.5
 set A {2 mirror fold1 vbcn top}
 set B {2 comp fold2 vbcn top}
@@ -175,12 +175,7 @@ track $cascodes mirror [expr {$y + 1.4}] [expr {$y + 2.3}] 27.4
 track $cascodes comp [expr {$y + 0.25}] [expr {$y + 1.1}] 26.2
 track $cascodes fold1 [expr {$y - 1.1}] [expr {$y - 0.25}] {} 35.4
 track $cascodes fold2 [expr {$y - 2.3}] [expr {$y - 1.4}] {} 38.1
-gates $cascodes vbcn/top [expr {$y + 2.615}] [expr {$y + 2.915}] 18.1 34.6
-
-set xd 34.4
-place [device sg13_lv_nmos w 0.5 l 1.5 nf 1 topc 1 botc 0 guard 0 viasrc 0 viadrn 0 viagate 0 doports 0] $xd [expr {$y + 2.25 + $offset}]
-rect metal1 [expr {$xd - 1.07}] [expr {$y + 2.3}] [expr {$xd - 0.81}] [expr {$y + 2.7}]
-rect metal1 [expr {$xd + 0.81}] [expr {$y - 3.3}] [expr {$xd + 1.07}] [expr {$y + 2.1}]
+gates $cascodes vbcn/top [expr {$y + 2.615}] [expr {$y + 2.915}] 18.1
 
 set xr 37.5
 place [device sg13_lv_nmos w 1 l 0.5 nf 1 topc 1 botc 0 guard 0 viasrc 0 viadrn 0 viagate 0 doports 0] $xr [expr {$y + $offset}]
@@ -193,15 +188,13 @@ rect metal1 [expr {$xr - 0.35}] [expr {$y + 0.64}] [expr {$xr + 0.35}] [expr {$y
 tie p 17.5 40 [expr {$y + 3.6}]
 tie p 17.5 40 [expr {$y - 3.3}]
 
-# TAIL MT AND BIAS M9
+# TAIL MT
 set y 32
-set M9 {1 vbcn vdd vbp top}
-set MT {14 tail vdd vbp top}
-set tail [row sg13_lv_pmos 4 0.5 $y 2 0.6 [list $M9 $MT]]
+set MT {14 tail vdd vbt top}
+set tail [row sg13_lv_pmos 4 0.5 $y 3.78 0.6 [list $MT]]
 track $tail vdd [expr {$y - 1.8}] [expr {$y - 0.75}] {} 21.6
-track $tail vbcn [expr {$y - 0.45}] [expr {$y + 0.45}] {} 18.8
 track $tail tail [expr {$y + 0.75}] [expr {$y + 1.8}]
-gates $tail vbp/top [expr {$y + 2.115}] [expr {$y + 2.415}]
+gates $tail vbt/top [expr {$y + 2.115}] [expr {$y + 2.415}]
 
 # MIRROR M7 M8
 set A {2 mirror vdd mirror top}
@@ -230,14 +223,14 @@ rect nwell 33.0 28.6 52.3 36.1
 
 # X AND Z SOURCES
 set y 43
-set X {6 x vdd vbp top}
-set Z {6 in vdd vbp top}
+set X {6 x vdd vbx top}
+set Z {6 in vdd vbx top}
 set D {2 vdd vdd vdd top}
 set sources [row sg13_lv_pmos 4 0.5 $y 2 0.42 [list $D $X $Z $X $Z $X $Z $X $Z $X $Z $D]]
 track $sources vdd [expr {$y - 1.8}] [expr {$y - 0.75}]
 track $sources in [expr {$y - 0.45}] [expr {$y + 0.45}]
 track $sources x [expr {$y + 0.75}] [expr {$y + 1.8}]
-gates $sources vbp/top [expr {$y + 2.115}] [expr {$y + 2.415}]
+gates $sources vbx/top [expr {$y + 2.115}] [expr {$y + 2.415}]
 foreach x [list 3.03 [expr {$::rowend - 0.42 - 1.03}]] {
     dummy [expr {$x - 1.01}] [expr {$x + 1.01}] [expr {$y + 1.7}] [expr {$y + 2.415}]
 }
@@ -249,7 +242,7 @@ rect nwell 1.0 29.4 29.6 38.0
 # NULLING RESISTOR
 set xz 57.0
 set yz -7.5
-place [device rsil w 1 l 60 bar 0 guard 0] $xz $yz 90
+place [device rsil w 0.75 l 60 bar 0 guard 0] $xz $yz 90
 foreach x [list [expr {$xz - 30.2}] [expr {$xz + 30.2}]] {
     rect metal2 [expr {$x - 0.3}] [expr {$yz - 0.43}] [expr {$x + 0.3}] [expr {$yz + 0.43}]
     rect via2 [expr {$x - 0.1}] [expr {$yz - 0.2}] [expr {$x + 0.1}] [expr {$yz + 0.2}]
@@ -261,7 +254,7 @@ proc cap {side x y} {
     place $cell $x $y
 }
 cap 30 96 0
-cap 24 93 33
+cap 25 93 33
 cap 19 127.5 0
 cap 30 132 33
 rect metal5 80.4 15.6 107.6 21.0
@@ -302,9 +295,8 @@ drop 27.8 22.9 23.8
 drop 27.8 32.52 32.88
 drop1 27.8 33.115
 # vbcn
-trunk 18.5 23.9 32.5
+trunk 18.5 23.9 48.5
 drop1 18.5 24.115
-drop 18.5 31.55 32.45
 # tail
 trunk 15 32.6 37
 drop 15 32.75 33.8
@@ -329,10 +321,11 @@ trunk 39.3 20.3 47
 drop 39.3 20.4 21.25
 drop 39.3 41.2 42.25
 drop1 39.3 45.95
-# vbp
-trunk 12 34.0 50.6
+# vbt to the tail, vbx to the X and Z sources
+trunk 12 34.0 48.5
 drop1 12 34.115
-drop1 12 45.115
+trunk 15.5 44.9 50.6
+drop1 15.5 45.115
 # in
 trunk 44.5 10.3 49
 drop 44.5 10.4 11.6
@@ -378,16 +371,16 @@ up 39.3 46.5
 jumper 38.9 114.8 46.5
 stack 114.8 46.5 0
 rect metal5 114 45.7 116.6 47.3
-# vbp to CP
-up 12 50.2
-jumper 11.6 119 50.2
+# vbx to CP
+up 15.5 50.2
+jumper 15.1 119 50.2
 stack 119 50.2 1
 rect metal6 118 46 120 51.2
 
 # PORTS
 foreach {name x y layer} {
     in 44.5 48.5 metal3  x 37.5 40 metal3  xs 43 48.5 metal3  vbn 60.5 8.2 metal3
-    vbp 12 48 metal3  vdd 10 48.5 metal3  vss 5 -3.5 metal3
+    vbt 12 48 metal3  vbx 15.5 48 metal3  vbcn 18.5 48 metal3  vdd 10 48.5 metal3  vss 5 -3.5 metal3
 } {
     box [um $x] [um $y] [um $x] [um $y]
     label $name c $layer

@@ -2,7 +2,7 @@
 
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
-xbias vbn vbp vdd 0 bias
+xbias vbn vbp vbt vbx vbcn vdd 0 bias
 
 vhold hold 0 0.32
 xbuffer hold out vbp vdd 0 buffer

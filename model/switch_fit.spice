@@ -3,7 +3,7 @@
 
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
-xbias vbn vbp vdd 0 bias
+xbias vbn vbp vbt vbx vbcn vdd 0 bias
 
 * TRACK PHASES
 * Two hold phases charge the boost capacitor before track from 50 ns to

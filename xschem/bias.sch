@@ -5,7 +5,10 @@ V {}
 S {}
 E {}
 C {opin.sym} 1000 -90 0 0 {name=p1 lab=vbn}
-C {opin.sym} 1000 -120 0 0 {name=p2 lab=vbp}
+C {opin.sym} 1000 -160 0 0 {name=p2 lab=vbp}
+C {opin.sym} 2300 -120 0 0 {name=p7 lab=vbt}
+C {opin.sym} 2300 -150 0 0 {name=p6 lab=vbx}
+C {opin.sym} 2300 60 0 0 {name=p5 lab=vbcn}
 C {iopin.sym} -220 -300 0 1 {name=p3 lab=vdd}
 C {iopin.sym} -220 300 0 1 {name=p4 lab=vss}
 N -220 -300 20 -300 {}
@@ -15,6 +18,13 @@ N 290 -300 380 -300 {}
 N 380 -300 720 -300 {}
 N 720 -300 750 -300 {}
 N 750 -300 900 -300 {}
+N 900 -300 1200 -300 {}
+N 1200 -300 1230 -300 {}
+N 1230 -300 1400 -300 {}
+N 1400 -300 1430 -300 {}
+N 1430 -300 1750 -300 {}
+N 1750 -300 2000 -300 {}
+N 2000 -300 2030 -300 {}
 N -220 300 -100 300 {}
 N -100 300 20 300 {}
 N 20 300 50 300 {}
@@ -24,6 +34,13 @@ N 250 300 290 300 {}
 N 290 300 380 300 {}
 N 380 300 720 300 {}
 N 720 300 750 300 {}
+N 750 300 1200 300 {}
+N 1200 300 1230 300 {}
+N 1230 300 1400 300 {}
+N 1400 300 1430 300 {}
+N 1430 300 1750 300 {}
+N 1750 300 2000 300 {}
+N 2000 300 2030 300 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=M5 w=0.3u l=10u ng=1 model=sg13_lv_pmos spiceprefix=X m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=M6 w=2u l=0.5u ng=1 model=sg13_lv_nmos spiceprefix=X m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 100 0 0 {name=M7 w=1u l=0.5u ng=1 model=sg13_lv_nmos spiceprefix=X m=1}
@@ -104,3 +121,92 @@ C {sg13g2_pr/cap_cmim.sym} 900 -220 2 0 {name=C1 w=10u l=10u model=cap_cmim spic
 N 900 -250 900 -300 {}
 N 900 -190 900 -120 {}
 T {vbp decoupling, 0.15 pF} 930 -180 0 0 0.2 0.2 {}
+N 1000 -120 1100 -120 {}
+N 1000 -120 1000 -160 {}
+N 1100 -120 1100 -200 {}
+N 1100 -200 1160 -200 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1180 -200 0 0 {name=M9 w=8u l=0.5u ng=2 model=sg13_lv_pmos spiceprefix=X m=1}
+N 1200 -230 1200 -300 {}
+N 1200 -200 1230 -200 {}
+N 1230 -200 1230 -300 {}
+T {two units of M4,
+40 uA into the replica} 1020 -280 0 0 0.2 0.2 {}
+N 1200 -170 1200 -60 {}
+N 1200 -60 1200 -30 {}
+C {lab_wire.sym} 1200 -100 0 0 {name=l5 sig_type=std_logic lab=vbcn}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1180 0 0 0 {name=M10 w=6u l=0.13u ng=1 model=sg13_lv_nmos spiceprefix=X m=1}
+N 1160 0 1160 -60 {}
+N 1160 -60 1200 -60 {}
+N 1200 0 1230 0 {}
+N 1230 0 1230 300 {}
+T {replica of the fold cascodes
+at their current density} 1020 40 0 0 0.2 0.2 {}
+N 1200 30 1200 70 {}
+C {lab_wire.sym} 1200 50 0 0 {name=l6 sig_type=std_logic lab=replica}
+C {sg13g2_pr/rsil.sym} 1200 100 0 0 {name=RC body=vss w=0.5u l=40u b=11 model=rsil spiceprefix=X m=1}
+N 1200 130 1200 300 {}
+T {rsil like R1, 6.7 kOhm: the fold
+nodes sit at about 2.2 I R1, which
+tracks their sinks' knee} 1020 150 0 0 0.2 0.2 {}
+N 1200 -60 1300 -60 {}
+N 1300 -60 1300 60 {}
+N 1300 60 2300 60 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1380 -200 0 0 {name=MTP w=8u l=0.5u ng=2 model=sg13_lv_pmos spiceprefix=X m=1}
+N 1400 -230 1400 -300 {}
+N 1400 -200 1430 -200 {}
+N 1430 -200 1430 -300 {}
+N 1360 -200 1360 -150 {}
+N 1360 -150 1400 -150 {}
+N 1400 -170 1400 -150 {}
+N 1400 -150 1400 -120 {}
+N 1400 -120 1400 -70 {}
+N 1400 -120 1750 -120 {}
+N 1750 -120 2300 -120 {}
+T {two units of M4 at 40 uA,
+a low impedance vbt for
+the tail} 1450 -290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1380 -40 0 0 {name=MTC w=30u l=0.13u ng=6 model=sg13_lv_nmos spiceprefix=X m=1}
+C {lab_pin.sym} 1360 -40 0 0 {name=l_vbcn_1400 sig_type=std_logic lab=vbcn}
+N 1400 -40 1430 -40 {}
+N 1430 -40 1430 180 {}
+N 1430 180 1430 300 {}
+N 1400 -10 1400 150 {}
+C {lab_wire.sym} 1400 90 0 0 {name=l7 sig_type=std_logic lab=tail_sink}
+T {wide cascode holds MTN
+nearer the drain voltage of M1} 1500 -90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1380 180 0 0 {name=MTN w=16u l=1u ng=4 model=sg13_lv_nmos spiceprefix=X m=1}
+C {lab_pin.sym} 1360 180 0 0 {name=l_vbn_1400 sig_type=std_logic lab=vbn}
+N 1400 210 1400 300 {}
+N 1400 180 1430 180 {}
+T {two units of M1} 1500 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1980 -200 0 0 {name=MBP w=20u l=0.5u ng=5 model=sg13_lv_pmos spiceprefix=X m=1}
+N 2000 -230 2000 -300 {}
+N 2000 -200 2030 -200 {}
+N 2030 -200 2030 -300 {}
+N 1960 -200 1960 -150 {}
+N 1960 -150 2000 -150 {}
+N 2000 -170 2000 -150 {}
+N 2000 -150 2000 -70 {}
+N 2000 -150 2300 -150 {}
+T {five units of M4 at 100 uA, so
+that the drain kicks of the X and
+Z sources cannot move vbx far} 2050 -290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1980 -40 0 0 {name=MBC w=15u l=0.13u ng=3 model=sg13_lv_nmos spiceprefix=X m=1}
+C {lab_pin.sym} 1960 -40 0 0 {name=l_vbcn_1600 sig_type=std_logic lab=vbcn}
+N 2000 -40 2030 -40 {}
+N 2030 -40 2030 180 {}
+N 2030 180 2030 300 {}
+N 2000 -10 2000 150 {}
+C {lab_wire.sym} 2000 90 0 0 {name=l8 sig_type=std_logic lab=source_sink}
+T {cascode at the fold level: at
+1.32 V no drain-voltage excess
+reaches the X and Z current} 2100 -90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1980 180 0 0 {name=MBN w=40u l=1u ng=10 model=sg13_lv_nmos spiceprefix=X m=1}
+C {lab_pin.sym} 1960 180 0 0 {name=l_vbn_1600 sig_type=std_logic lab=vbn}
+N 2000 210 2000 300 {}
+N 2000 180 2030 180 {}
+T {five units of M1} 2100 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1750 -220 2 0 {name=CT w=15u l=15u model=cap_cmim spiceprefix=X m=1}
+N 1750 -250 1750 -300 {}
+N 1750 -190 1750 -120 {}
+T {vbt decoupling, 0.34 pF} 1760 -130 0 0 0.2 0.2 {}

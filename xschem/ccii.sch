@@ -4,16 +4,13 @@ K {}
 V {}
 S {}
 E {}
-N -1300 -300 -1200 -300 {lab=vbp}
-N -1200 -300 -980 -300 {lab=vbp}
-N -1200 -340 -1200 -300 {lab=vbp}
+N -1300 -300 -980 -300 {lab=vbt}
+N -1200 -340 -1200 -250 {lab=vbx}
+N -1300 -250 -1200 -250 {lab=vbx}
 N -1200 -400 -1200 -440 {lab=vdd}
 N -940 -330 -940 -440 {lab=vdd}
 N -940 -300 -880 -300 {lab=vdd}
 N -880 -300 -880 -440 {lab=vdd}
-N -540 -330 -540 -440 {lab=vdd}
-N -540 -300 -480 -300 {lab=vdd}
-N -480 -300 -480 -440 {lab=vdd}
 N -240 -330 -240 -440 {lab=vdd}
 N -240 -300 -180 -300 {lab=vdd}
 N -180 -300 -180 -440 {lab=vdd}
@@ -30,9 +27,7 @@ N 1140 -300 1140 -440 {lab=vdd}
 N -1300 -440 -1200 -440 {lab=vdd}
 N -1200 -440 -940 -440 {lab=vdd}
 N -940 -440 -880 -440 {lab=vdd}
-N -880 -440 -540 -440 {lab=vdd}
-N -540 -440 -480 -440 {lab=vdd}
-N -480 -440 -240 -440 {lab=vdd}
+N -880 -440 -240 -440 {lab=vdd}
 N -240 -440 -180 -440 {lab=vdd}
 N -180 -440 120 -440 {lab=vdd}
 N 120 -440 180 -440 {lab=vdd}
@@ -42,11 +37,9 @@ N 780 -440 840 -440 {lab=vdd}
 N 840 -440 1080 -440 {lab=vdd}
 N 1080 -440 1140 -440 {lab=vdd}
 N -1300 200 -1200 200 {lab=vbn}
+N -1300 130 -1240 130 {lab=vbcn}
 N -1200 200 -1200 230 {lab=vbn}
 N -1200 290 -1200 360 {lab=vss}
-N -540 230 -540 360 {lab=vss}
-N -540 200 -450 200 {lab=vss}
-N -450 200 -450 360 {lab=vss}
 N -240 -120 -150 -120 {lab=vss}
 N -150 -120 -150 200 {lab=vss}
 N -240 230 -240 360 {lab=vss}
@@ -67,9 +60,7 @@ N 1080 200 1170 200 {lab=vss}
 N 1170 200 1170 360 {lab=vss}
 N -1300 360 -1200 360 {lab=vss}
 N -1200 360 -700 360 {lab=vss}
-N -700 360 -540 360 {lab=vss}
-N -540 360 -450 360 {lab=vss}
-N -450 360 -240 360 {lab=vss}
+N -700 360 -240 360 {lab=vss}
 N -240 360 -150 360 {lab=vss}
 N -150 360 -20 360 {lab=vss}
 N -20 360 120 360 {lab=vss}
@@ -109,12 +100,6 @@ N -380 0 -20 0 {lab=fold2}
 N -20 0 120 0 {lab=fold2}
 N 120 -90 120 0 {lab=fold2}
 N 120 0 120 170 {lab=fold2}
-N -540 -270 -540 -230 {lab=vbcn}
-N -580 200 -600 200 {lab=vbcn}
-N -600 200 -600 130 {lab=vbcn}
-N -600 130 -540 130 {lab=vbcn}
-N -540 130 -540 170 {lab=vbcn}
-N -540 130 -540 100 {lab=vbcn}
 N -280 -300 -300 -300 {lab=mirror}
 N -300 -300 -300 -230 {lab=mirror}
 N -300 -230 -240 -230 {lab=mirror}
@@ -158,12 +143,14 @@ C {iopin.sym} 1460 80 0 0 {name=p2 lab=x}
 C {ipin.sym} -1300 -120 0 0 {name=p3 lab=xs}
 C {iopin.sym} 1460 -120 0 0 {name=p4 lab=z}
 C {ipin.sym} -1300 200 0 0 {name=p5 lab=vbn}
-C {ipin.sym} -1300 -300 0 0 {name=p6 lab=vbp}
+C {ipin.sym} -1300 -300 0 0 {name=p6 lab=vbt}
+C {ipin.sym} -1300 -250 0 0 {name=p10 lab=vbx}
+C {ipin.sym} -1300 130 0 0 {name=p9 lab=vbcn}
 C {iopin.sym} -1300 -440 0 1 {name=p7 lab=vdd}
 C {iopin.sym} -1300 360 0 1 {name=p8 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} -1200 -370 2 0 {name=CP w=30u l=30u model=cap_cmim spiceprefix=X m=1}
-T {local decoupling
-against drain kicks} -1180 -420 0 0 0.2 0.2 {}
+T {local decoupling of
+the X and Z sources} -1180 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -1200 260 0 0 {name=CN w=30u l=30u model=cap_cmim spiceprefix=X m=1}
 T {local decoupling
 against drain kicks} -1180 300 0 0 0.2 0.2 {}
@@ -176,20 +163,12 @@ with Cc, own well} -970 -152 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -760 -120 0 0 {name=M2 w=40u l=0.13u ng=8 model=sg13_lv_pmos spiceprefix=X m=1}
 T {matched to M1,
 own well} -670 -152 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -560 -300 0 0 {name=M9 w=4u l=0.5u ng=1 model=sg13_lv_pmos spiceprefix=X m=1}
-T {one unit, 20 uA} -470 -332 0 0 0.2 0.2 {}
-C {lab_pin.sym} -580 -300 0 0 {name=l_vbp_m580_m300 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} -540 -230 0 0 {name=l_vbcn_m540_m230 sig_type=std_logic lab=vbcn}
-C {sg13g2_pr/sg13_lv_nmos.sym} -560 200 0 0 {name=M10 w=0.5u l=1.5u ng=1 model=sg13_lv_nmos spiceprefix=X m=1}
-T {weak diode sets
-vbcn near 0.83 V} -440 168 0 0 0.2 0.2 {}
-C {lab_pin.sym} -540 100 0 0 {name=l_vbcn_m540_100 sig_type=std_logic lab=vbcn}
 C {sg13g2_pr/sg13_lv_pmos.sym} -260 -300 0 0 {name=M7 w=8u l=0.3u ng=4 model=sg13_lv_pmos spiceprefix=X m=1}
 T {small load keeps
 the mirror pole high} -170 -332 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -260 -120 0 0 {name=M5 w=20u l=0.13u ng=4 model=sg13_lv_nmos spiceprefix=X m=1}
-T {cascode, keeps fold
-nodes near 0.3 V} -140 -152 0 0 0.2 0.2 {}
+T {cascode at the current
+density of the bias replica} -140 -152 0 0 0.2 0.2 {}
 C {lab_pin.sym} -280 -120 0 0 {name=l_vbcn_m280_m120 sig_type=std_logic lab=vbcn}
 C {sg13g2_pr/sg13_lv_nmos.sym} -260 200 0 0 {name=M3 w=108u l=1u ng=18 model=sg13_lv_nmos spiceprefix=X m=1}
 T {270 uA sink,
@@ -208,22 +187,22 @@ T {recovery clamp into fold2,
 1u/0.5u releases ss_cold and
 leaks under 0.5 uA at 0.52 V} 470 -330 0 0 0.2 0.2 {}
 C {lab_pin.sym} 500 -210 2 0 {name=l_fold2_500_m210 sig_type=std_logic lab=fold2}
-C {sg13g2_pr/rsil.sym} 520 -90 0 0 {name=RZ body=vss w=1u l=60u b=0 model=rsil spiceprefix=X m=1}
-T {420 Ohm moves
-the zero left} 640 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 520 -90 0 0 {name=RZ body=vss w=0.75u l=60u b=0 model=rsil spiceprefix=X m=1}
+T {560 Ohm moves the zero
+left of the X pole} 640 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 520 0 0 0 {name=CC w=19u l=19u model=cap_cmim spiceprefix=X m=1}
 T {0.55 pF Miller, 55 deg at ff_cold
 with the drawn wiring} 620 -30 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 760 -300 0 0 {name=MXP w=120u l=0.5u ng=30 model=sg13_lv_pmos spiceprefix=X m=1}
 T {30 units, 0.6 mA
 class-A source} 850 -332 0 0 0.2 0.2 {}
-C {lab_pin.sym} 740 -300 0 0 {name=l_vbp_740_m300 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 740 -300 0 0 {name=l_vbx_740_m300 sig_type=std_logic lab=vbx}
 C {sg13g2_pr/sg13_lv_nmos.sym} 760 200 0 0 {name=MXN w=160u l=0.13u ng=32 model=sg13_lv_nmos spiceprefix=X m=1}
 T {wide for low Vdsat
 at the range bottom} 880 168 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1060 -300 0 0 {name=MZP w=120u l=0.5u ng=30 model=sg13_lv_pmos spiceprefix=X m=1}
 T {copy of MXP} 1150 -332 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1040 -300 0 0 {name=l_vbp_1040_m300 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1040 -300 0 0 {name=l_vbx_1040_m300 sig_type=std_logic lab=vbx}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1060 200 0 0 {name=MZN w=160u l=0.13u ng=32 model=sg13_lv_nmos spiceprefix=X m=1}
 T {copy of MXN} 1180 168 0 0 0.2 0.2 {}
 C {lab_wire.sym} -800 -200 0 0 {name=n_tail sig_type=std_logic lab=tail}

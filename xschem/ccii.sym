@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -60 -20 60 -20 {}
-L 4 -60 160 60 160 {}
-L 4 -60 -20 -60 160 {}
-L 4 60 -20 60 160 {}
+L 4 -60 200 60 200 {}
+L 4 -60 -20 -60 200 {}
+L 4 60 -20 60 200 {}
 T {@symname} -40 -40 0 0 0.3 0.3 {}
 T {@name} -40 -60 0 0 0.2 0.2 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=y dir=in}
@@ -28,12 +28,18 @@ T {z} -55 54 0 0 0.15 0.15 {}
 B 5 -82.5 77.5 -77.5 82.5 {name=vbn dir=in}
 L 7 -80 80 -60 80 {}
 T {vbn} -55 74 0 0 0.15 0.15 {}
-B 5 -82.5 97.5 -77.5 102.5 {name=vbp dir=in}
+B 5 -82.5 97.5 -77.5 102.5 {name=vbt dir=in}
 L 7 -80 100 -60 100 {}
-T {vbp} -55 94 0 0 0.15 0.15 {}
-B 5 -82.5 117.5 -77.5 122.5 {name=vdd dir=inout}
+T {vbt} -55 94 0 0 0.15 0.15 {}
+B 5 -82.5 117.5 -77.5 122.5 {name=vbx dir=in}
 L 7 -80 120 -60 120 {}
-T {vdd} -55 114 0 0 0.15 0.15 {}
-B 5 -82.5 137.5 -77.5 142.5 {name=vss dir=inout}
+T {vbx} -55 114 0 0 0.15 0.15 {}
+B 5 -82.5 137.5 -77.5 142.5 {name=vbcn dir=in}
 L 7 -80 140 -60 140 {}
-T {vss} -55 134 0 0 0.15 0.15 {}
+T {vbcn} -55 134 0 0 0.15 0.15 {}
+B 5 -82.5 157.5 -77.5 162.5 {name=vdd dir=inout}
+L 7 -80 160 -60 160 {}
+T {vdd} -55 154 0 0 0.15 0.15 {}
+B 5 -82.5 177.5 -77.5 182.5 {name=vss dir=inout}
+L 7 -80 180 -60 180 {}
+T {vss} -55 174 0 0 0.15 0.15 {}
