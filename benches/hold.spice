@@ -24,7 +24,7 @@ xchannel col out trk vdd 0 channel
 
 .control
 set num_threads=1
-tran 50p 1035n
+tran 100p 1035n
 let err_worst = 0
 let index = 0
 while index < 9

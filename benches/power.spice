@@ -21,7 +21,7 @@ xchannel col out trk vdd 0 channel
 
 .control
 set num_threads=1
-tran 50p 600n
+tran 100p 600n
 let supply_power = -v(vdd)*i(vdd)
 meas tran power avg supply_power from=300n to=566.667n
 let p_mw = power*1e3

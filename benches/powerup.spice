@@ -15,9 +15,12 @@
 vdd vdd 0 pwl(0 0 {ramp} {vdd})
 
 * CLOCK BUFFER ON THE RAMPING SUPPLY
-* The 60 MHz clock runs from time zero and reaches the sequencer through a kit
-* inverter on vdd, so its swing follows the supply as on the chip.
-vclk clk_in 0 pulse({vdd} 0 0 100p 100p 8.233n 16.667n)
+* The 60 MHz clock reaches the sequencer through a kit inverter on vdd, so its
+* swing follows the supply as on the chip. It starts 200 ns before the ramp
+* ends, or at time zero for a shorter ramp. Reset holds the sequencer and its
+* outputs low until after the ramp, and nothing else sees the clock, so an
+* earlier start changes no figure and costs minutes on the slow ramp.
+vclk clk_in 0 pulse({vdd} 0 {max(0, ramp - 200n)} 100p 100p 8.233n 16.667n)
 xclk_n clk clk_in 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
 xclk_p clk clk_in vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 cclk clk 0 5f
@@ -43,10 +46,10 @@ xchannel col out trk vdd 0 channel
 
 .control
 set num_threads=1
-* A 1 ns step limit gave the first sample within 2 uV of a 0.1 ns one at tt
-* and ss_hot, in less than half the time of the slow ramp.
+* A 5 ns step limit gives the first sample within 20 uV of a 1 ns one at
+* ss_hot, which was within 2 uV of a 0.1 ns one at tt and ss_hot.
 let stop = ramp + 400n
-tran 1n $&stop uic
+tran 5n $&stop uic
 
 * FIRST VALID SAMPLE
 * valid falls as the next track phase starts, so the hold node is read 0.2 ns

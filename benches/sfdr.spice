@@ -22,7 +22,7 @@ xchannel col out trk vdd 0 channel
 .control
 set num_threads=1
 set numdgt=10
-tran 50p 2470n
+tran 200p 2470n
 let index = 0
 while index < 64
   let sample_time = 366.667e-9 + 33.3333e-9*index - 0.2e-9
