@@ -6,8 +6,10 @@ and the specification followed. The table keeps every finding with its
 failing case, the fix or the reason for none, and the bench or run that
 covers it. Findings P1 to P12 come from the first review, S1 to S6 from the
 second, and R1 to R9 from the third, which read the first channel and the
-conveyor revision planned for the corners. "Open" names the later part that
-will cover a finding.
+conveyor revision planned for the corners. R10 and R11 come from runs of the
+drawn channel at fast transistors, 1.32 V and 85 C, and with the settled value
+taken long after the step. "Open" names the later part that will cover a
+finding.
 
 .. list-table::
    :header-rows: 1
@@ -227,3 +229,16 @@ will cover a finding.
      - One spur budget at the buffer output. The measured SFDR is still
        below 54 dB at every corner. Still open.
      - ``sfdr`` at every corner.
+   * - R10
+     - At fast transistors, 1.32 V and 85 C the fold nodes sit at 0.4 V, the
+       pair leaves saturation at 0.12 V and the line collapses to 22 mV.
+     - blocking
+     - Fold cascode bias from a replica on rsil in ``bias``. The range-bottom
+       bandwidth there is still open.
+     - ``settle_fast_hot`` and ``bandwidth_fast_hot`` rows.
+   * - R11
+     - The beta multiplier restores ``vbp`` after a full-scale step with a
+       60 ns time constant, so settling takes 73 ns at ss_hot.
+     - blocking
+     - Low-impedance copies ``vbx`` and ``vbt`` drive the conveyor.
+     - ``settle`` with a late settled value, ``step_sample`` row.

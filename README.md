@@ -4,8 +4,9 @@ Atinc is the track-and-hold front end of one column of an image-sensor readout
 on IHP SG13G2. The pixel drives a column line of 2 pF through about 1 kOhm,
 which alone would take 16 ns to settle a 0.4 V step to 1 mV. A class-A CCII+
 in negative impedance converter connection, loaded by a cap_cmim, puts about
--1.0 pF to -1.3 pF on the line at mid-range, and less toward the range bottom,
-and cancels about half of it. A bootstrapped NMOS
+-1.1 pF to -1.35 pF on the line at mid-range and cancels about half of it.
+Toward the range bottom the figure moves away from that, because the X and Z
+pull-downs reach their knee there. A bootstrapped NMOS
 switch samples the line onto a 0.5 pF hold node, and a PMOS source follower at
 40 uA drives the column converter's 1 pF sampling capacitor. A small
 SystemVerilog sequencer makes the track phase from the 60 MHz chip clock, so
@@ -32,13 +33,13 @@ sits on the line beside the neutraliser (doc/notes/q-at-f45.md).
                    |           x --+             (in switch)
                   vss              |
                                C_L 1 pF
-  [ bias ] --> vbn, vbp (nic, buffer)
+  [ bias ] --> vbn, vbt, vbx, vbcn (nic), vbp (buffer)
   clk 60 MHz, rst_n --> [ th_seq ] --> trk, valid
 ```
 
 | block | kind | function |
 |---|---|---|
-| `bias` | xschem | beta multiplier on rsil, 20 uA reference, start-up released by vbn |
+| `bias` | xschem | beta multiplier on rsil, 20 uA reference, start-up released by vbn; fold cascode bias `vbcn` from a replica on rsil; low-impedance copies `vbx` (100 uA, X and Z sources) and `vbt` (40 uA, tail) |
 | `ccii` | xschem | PMOS pair into a folded cascode, class-A X and Z stages at 0.6 mA, RC compensation from Comp to x (0.55 pF), recovery clamp from x into fold2 |
 | `nic` | xschem, drawn | `ccii` with Y and Z on the line and a 1 pF cap_cmim at x; the drawn core (layout/nic.tcl, Magic) |
 | `switch` | xschem | bootstrapped 2.8 um NMOS, bootstrapped half-size dummy, clock buffers, 0.475 pF hold cap_cmim |
@@ -75,11 +76,14 @@ The neutraliser is on whenever the channel is powered. The sequencer asserts
 ## Signal range
 
 The range is 0.12 V to 0.52 V. doc/range.md gives every device's saturation
-margin over it at each corner, in mV and in Ut, from the `window` bench. The
-landed conveyor keeps a positive margin everywhere only from about 0.15 V to
-0.37 V at the slow corners: the X and Z signal devices reach their knee at the
-bottom, and the input pair's tail leaves saturation at the top. The conveyor
-revision that was to close this was built three times and not landed
+margin over it at each corner and at fast transistors, 1.32 V and 85 C, in mV
+and in Ut, from the `window` bench. The conveyor keeps a positive margin
+everywhere only from about 0.15 V to 0.38 V at the slow corners: the X and Z
+signal devices reach their knee at the bottom (near 0.17 V at fast transistors
+and 85 C), and the input pair's tail leaves saturation at the top. The fold
+cascode bias tracks the knee of the fold sinks, so the input pair stays in
+saturation at the bottom at every corner. The conveyor revision that was to
+close the range was built three times and not landed
 (doc/notes/conveyor-revision-attempts.md).
 
 The column offset from the X and Z mismatch is 12.6 mV at 1 sigma over the 20
