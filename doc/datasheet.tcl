@@ -1160,7 +1160,7 @@ dict for {name -} $detailed {
 lappend lines "## Line capacitance" ""
 para "The channel is specified with its 2 pF line." \
     "The neutraliser places a negative capacitance on the line, so a shorter line leaves less net capacitance at the sampling node, and the node can become unstable." \
-    "A 1 pF line oscillates in hold at the top of the range at ss, 1.32 V, -20 C (66 mV peak to peak on the line, in a scratch run of the `linecap` bench with the pixel at 0.52 V on 2026-12-25, extracted nic), so no smaller line is supported."
+    "A 1 pF line oscillates in hold at the top of the range at ss, 1.32 V, -20 C (312 mV peak to peak on the line, in a scratch run of the `linecap` bench with the pixel at 0.52 V on 2026-12-25, extracted nic), so no smaller line is supported."
 para "On transistors at $line_cap_corner and at mid-range, the line settles from [figure_text $line_cap_value] $line_cap_unit up." \
     "That is a result of one corner and one level, not a minimum." \
     "The figure comes from $long, which `make long` writes, with the source \"$line_cap_source\" and the run \"$line_cap_run\"."

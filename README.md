@@ -86,49 +86,54 @@ saturation at the bottom at every corner. The conveyor revision that was to
 close the range was built three times and not landed
 (doc/notes/conveyor-revision-attempts.md).
 
-The column offset from the X and Z mismatch is 12.6 mV at 1 sigma over the 20
-fixed seeds at tt (`offset` bench), against a 3 mV budget, so 3 sigma adds
-about 38 mV at both ends of the range. The trim current that would bring it
+The column offset from the X and Z mismatch is 16.7 mV at 1 sigma over the 20
+fixed seeds at tt (`offset` bench, the sign-off run of the results below),
+against a 3 mV budget, so 3 sigma adds about 50 mV at both ends of the range. The trim current that would bring it
 down is not built.
 
 ## Results
 
 Figures from the whole `signoff run signoff/atinc.toml` that `.ci/run` made on a
-clean clone of commit 9ca3e2d on 2026-12-24 (28 min in all on 8 cores). The
+clean clone of commit d9ff189 on 2026-12-25 (13.7 min on 8 cores, 85 min of
+CPU time for the whole of `.ci/run`). The
 neutraliser core runs from Magic's extraction of the drawn layout (capacitance
 only), and bias, switch and buffer are schematics, so signoff labels every row
 "schematic". The model rows run the real-number model with parameters fitted
 from those same netlists at each corner, and the flow rows the routed
 sequencer. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold
 (1.08 V, -20 C) and ff_cold (1.32 V, -20 C), with the kit's worst passives at
-the slow corners and best at the fast one. In the table, "extracted nic" is
+the slow corners and best at the fast one. The rows marked fast, 1.32 V, 85 C
+run the ff_cold corner at 85 C. In the table, "extracted nic" is
 the channel with nic from its extraction and the other blocks as schematics,
 and "model" is the sequencer or the channel model in Icarus. doc/datasheet.md
 gives every row at every corner.
 
 | row | specification | tt | worst corner | from | status |
 |---|---|---|---|---|---|
-| track settling, 0.4 V step | at most 15 ns | 11.91 ns | 11.91 ns (tt) | extracted nic | met |
-| source-to-hold bandwidth | at least 90 MHz | 123.8 MHz | 117.9 MHz (ss_hot) | extracted nic | met |
-| neutraliser Q at 30 MHz | at least 8 | 7.98 | 1.82 (ff_cold) | extracted nic | open |
-| Q at the -45 degree point of A(s), tt | 0.7 to 1.4 | 0.44 | | extracted nic | open |
-| net capacitance in hold | at least 0.3 pF | 0.91 pF | 0.77 pF (ss_cold) | extracted nic | met |
-| net capacitance, 20 mismatch samples | at least 0.3 pF | 0.74 pF (sample 19) | | extracted nic | met |
-| follower phase margin | at least 55 deg | 64.5 deg | 59.0 deg (ff_cold) | extracted nic | met |
+| track settling, 0.4 V step | at most 15 ns | 11.40 ns | 13.68 ns (ss_cold) | extracted nic | met |
+| track settling, fast, 1.32 V, 85 C (project row) | at most 15 ns | | 14.16 ns | extracted nic | met |
+| source-to-hold bandwidth, worst of bottom, middle and top | at least 90 MHz | 103.7 MHz | 92.3 MHz (ff_cold) | extracted nic | met |
+| source-to-hold bandwidth, fast, 1.32 V, 85 C (project row) | at least 90 MHz | | 44.6 MHz | extracted nic | open |
+| neutraliser Q at 30 MHz | at least 8 | 7.57 | 2.00 (ff_cold) | extracted nic | open |
+| Q at the -45 degree point of A(s), tt | 0.7 to 1.4 | 0.43 | | extracted nic | open |
+| net capacitance in hold | at least 0.3 pF | 0.84 pF | 0.67 pF (ss_cold) | extracted nic | met |
+| net capacitance, 20 mismatch samples | at least 0.3 pF | 0.76 pF (sample 10) | | extracted nic | met |
+| follower phase margin | at least 55 deg | 64.9 deg | 59.2 deg (ff_cold) | extracted nic | met |
 | bias start-up, current over design | at least 0.5 | 1.02 | 0.77 (ss_cold) | extracted nic | met |
-| SFDR at the buffer output | at least 54 dB | 44.1 dB | 41.0 dB (ss_hot) | extracted nic | open |
-| hold error at 85 C | at most 2 mV | 0.17 mV | 0.29 mV (ff_cold) | extracted nic | met |
-| power at tt | at most 3.5 mW | 2.31 mW | | extracted nic | met |
-| channel error, tt | at most 3 mV | 2.39 mV | | extracted nic | met |
-| channel error, every corner | at most 3 mV | 2.39 mV | 9.78 mV (ss_hot) | extracted nic | open |
-| model bandwidth against the transistors | at most 10 % | 3.9 % | 7.0 % (ss_cold) | model | met |
+| SFDR at the buffer output | at least 54 dB | 44.8 dB | 43.5 dB (ss_hot) | extracted nic | open |
+| hold error at 85 C | at most 2 mV | 0.17 mV | 0.27 mV (ff_cold) | extracted nic | met |
+| power at tt | at most 3.5 mW | 2.41 mW | | extracted nic | met |
+| channel error, tt | at most 3 mV | 1.10 mV | | extracted nic | met |
+| channel error, every corner | at most 3 mV | 1.10 mV | 5.34 mV (ss_cold) | extracted nic | open |
+| model bandwidth against the transistors | at most 10 % | 3.5 % | 6.4 % (ss_cold) | model | met |
 | sequencer bench, failed checks | 0 | 0 | | model | met |
 | sequencer reset test, unknown outputs | 0 | 0 | | model | met |
 | sequencer slack, slow and fast, 5 % derate | at least 0 ns | 0.101 ns | | routed sequencer | met |
 | sequencer routing and antenna violations | 0 | 0 | | routed sequencer | met |
-| recovery after an overdriven pixel (project row) | at most 3 mV | 0.75 mV | 5.01 mV (ss_hot) | extracted nic | open |
-| column offset, 1 sigma of 20 seeds (project row) | at most 3 mV | 16.1 mV | | extracted nic | open |
-| first valid sample after a supply ramp (project row) | at most 3 mV | 1.71 mV | 7.80 mV (ss_hot) | extracted nic | open |
+| first held sample after a full-scale step against the sample five periods later (project row) | at most 1 mV | 0.06 mV | 0.60 mV (ss_cold) | extracted nic | met |
+| recovery after an overdriven pixel (project row) | at most 3 mV | 0.26 mV | 2.72 mV (ss_cold) | extracted nic | met |
+| column offset, 1 sigma of 20 seeds (project row) | at most 3 mV | 16.7 mV | | extracted nic | open |
+| first valid sample after a supply ramp (project row) | at most 3 mV | 1.06 mV | 4.89 mV (ss_hot) | extracted nic | open |
 
 The drawn core on its own (`signoff run signoff/nic.toml`) passes the kit's
 KLayout DRC with no error and netgen LVS with a match, in 9,793 um2. The
@@ -143,17 +148,20 @@ that asserts `valid` one period early (logic bench).
 
 The channel model (model/atinc_model.sv) is real-number, timed SystemVerilog.
 Its parameters come from block runs at each corner, and doc/model.md lists
-them. `make long` runs the model for what is too long for CI (doc/long.md):
-its 1024-sample SFDR is 36.2 dB to 44.5 dB over the corners, in line with the
-transistors' 64-sample figures. The smallest line capacitance that the model
-keeps stable is 0.56 pF at ss_cold, and on transistors at that corner and at
-mid-range the line settles from 1.0 pF up. That is a result of one corner and
-one level, not a minimum. The channel is specified with its 2 pF line. A 1 pF
-line oscillates in hold at the top of the range at ss, 1.32 V, -20 C (66 mV
+them. `make long` runs the model for what is too long for CI (doc/long.md).
+Its last run (2026-12-24 at 956dc95) was made on the conveyor before the
+replica fold bias and the low-impedance bias lines, and has not been repeated
+since. There the 1024-sample SFDR was 36.2 dB to 44.5 dB over the corners, in
+line with the transistors' 64-sample figures of that conveyor. The smallest
+line capacitance that the model kept stable was 0.56 pF at ss_cold, and on
+transistors at that corner and at mid-range the line settled from 1.0 pF up.
+That is a result of one corner and one level, not a minimum. The channel is specified with its 2 pF line. A 1 pF
+line oscillates in hold at the top of the range at ss, 1.32 V, -20 C (312 mV
 peak to peak on the line, a scratch run of the `linecap` bench with the pixel
 at 0.52 V on 2026-12-25, extracted nic), so no smaller line is supported.
 The noise at the hold node in track is an estimate from `.noise` (ngspice has
-no periodic noise analysis), 353 uV rms at tt, mostly from the neutraliser.
+no periodic noise analysis), 356 uV rms at tt, mostly from the neutraliser
+(`make noise` in the same `.ci/run`).
 
 Every open row and part is listed with its reason in `signoff/pending`, which
 CI prints. The main open problem is the range ends of the conveyor

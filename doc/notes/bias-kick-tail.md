@@ -31,9 +31,10 @@ and MZP, `vbt` (40 uA) biases the tail MT, and the beta multiplier's `vbp`
 keeps only the buffer's mirror and M9. Each copy is cascoded from `vbcn`, so
 that its current does not rise with the supply. The tail's copy has a cascode
 wide enough to hold it near the drain voltage of M1, because a tail current a
-few per cent short at ss_cold moves the top of the range. On the extracted core
-(`signoff sim`, 2026-12-25) the rising step at ss_hot is 0.1 mV from its
-final value 30 ns after the step and 0.03 mV at 55 ns, and the bench gives
+few per cent short at ss_cold moves the top of the range. In the sign-off run
+of `.ci/run` on a clean clone of d9ff189 (extracted nic, 2026-12-25) the
+rising step at ss_hot is 0.075 mV from its final value 30 ns after the step
+and 0.04 mV at 55 ns, against 1.8 mV and 1.3 mV before, and the bench gives
 11.1 ns at ss_hot and 13.7 ns at ss_cold.
 
 ## Attempts
@@ -49,7 +50,7 @@ in the netlist (2026-12-25).
 | one copy, not cascoded, for MT, MXP and MZP | 11.6 ns | 11.3 ns | 18.8 ns | 6.01 mV | 58.4 deg |
 | one cascoded copy for MT, MXP and MZP | 11.3 ns | 13.8 ns | 13.7 ns | 7.40 mV | 60.7 deg |
 | cascoded copy for MXP and MZP, MT on the beta multiplier's line | 14.6 ns | 13.9 ns | 13.3 ns | 5.30 mV | 60.0 deg |
-| landed: copies for MXP and MZP and for MT, buffer on `vbp` | 11.1 ns | 13.7 ns | 14.2 ns | 5.33 mV | 59.2 deg |
+| landed: copies for MXP and MZP and for MT, buffer on `vbp` (sign-off run of d9ff189) | 11.1 ns | 13.7 ns | 14.2 ns | 5.34 mV | 59.2 deg |
 
 - Without a cascode the copy's drain sits about 0.4 V above that of M1 at
   1.32 V, so the currents rise a few per cent. With M9 on the copy the fold
@@ -59,3 +60,6 @@ in the netlist (2026-12-25).
   after the step at ss_hot.
 - The buffer's mirror on a copy instead of on `vbp` put the channel error at
   ss_cold at 6.67 mV, since that copy runs a few per cent short there.
+- The attempts' figures other than the landed row come from `signoff sim` and
+  from runs of the project's decks on the edited netlists, one corner at a
+  time. tt and ff_cold were run for the landed design alone.

@@ -3,9 +3,9 @@
 At fast transistors, 1.32 V and 85 C with best-case passives, the line sat at
 22 mV for a 0.12 V pixel and came back there after a falling step. The
 `settle` bench gave 35.0 ns at that point (`signoff sim` with `--at temp=85`
-at ff_cold, extracted nic, 2026-12-25), and the `bw` bench with its tones at
-0.122 V gave 41.5 MHz. At ff_cold the same bench gave 86.9 MHz at 0.122 V,
-against at least 90 MHz. Neither point was run before, since the locked
+at ff_cold, extracted nic of the earlier core, 2026-12-25), and the `bw` deck
+with eight tones at 0.122 V, run on the same netlist, gave 41.5 MHz. At
+ff_cold that deck gave 86.9 MHz at 0.122 V, against at least 90 MHz. Neither point was run before, since the locked
 corners reach fast transistors only at -20 C and the bandwidth was measured
 about 0.32 V alone.
 
@@ -37,14 +37,14 @@ against -1.0 pF at mid-range).
 - C_L went from 24 um to 25 um and the nulling resistor from 1 um x 60 um to
   0.75 um x 60 um (about 565 Ohm), which gives back the phase margin.
 
-With the core redrawn and extracted (`signoff sim`, 2026-12-25), settling at
-fast, 1.32 V, 85 C is 14.2 ns and the bandwidth at ff_cold is 92.7 MHz at the
-range bottom. The figures of every corner are those of the sign-off run in the
-README.
+With the core redrawn and extracted, the sign-off run of `.ci/run` on a clean
+clone of d9ff189 (2026-12-25) gives 14.2 ns of settling at fast, 1.32 V, 85 C
+and 92.3 MHz of bandwidth at ff_cold, set by the range bottom. The README
+gives every row of that run.
 
 ## Bandwidth at the range bottom, fast and hot
 
-The bandwidth at 0.122 V at fast, 1.32 V, 85 C stays at 44.5 MHz on the landed
+The bandwidth at 0.122 V at fast, 1.32 V, 85 C stays at 44.6 MHz on the landed
 design, because the pull-downs are 56 mV below their knee there. Three
 attempts were run on the extracted netlist of the earlier core with the device
 sizes edited in the netlist (2026-12-25), each with the replica bias above.
