@@ -4,10 +4,11 @@ Atinc is the track-and-hold front end of one column of an image-sensor readout
 on IHP SG13G2. The pixel drives a column line of 2 pF through about 1 kOhm,
 which alone would take 16 ns to settle a 0.4 V step to 1 mV. A class-A CCII+
 in negative impedance converter connection, loaded by a cap_cmim, puts about
--1.1 pF to -1.35 pF on the line at mid-range and cancels about half of it.
-Toward the range bottom the figure moves away from that, because the X and Z
-pull-downs reach their knee there. A bootstrapped NMOS
-switch samples the line onto a 0.5 pF hold node, and a PMOS source follower at
+-1.1 pF to -1.35 pF on the line at mid-range (Im Y / w at 30 MHz from the
+`zin` bench at 0.32 V, extracted nic, sign-off run of the results below) and
+cancels about half of it. Toward the range bottom the figure moves away from
+that, because the X and Z pull-downs reach their knee there. A bootstrapped
+NMOS switch samples the line onto a 0.5 pF hold node, and a PMOS source follower at
 40 uA drives the column converter's 1 pF sampling capacitor. A small
 SystemVerilog sequencer makes the track phase from the 60 MHz chip clock, so
 the channel runs at 30 MS/s from a single 1.2 V supply. The neutraliser core
@@ -20,7 +21,7 @@ negative resistance of 1/(w0 C) and its Q is w0/w ("Parasitic Resistance in
 Non-Foster Circuits Caused by Current Conveyor Frequency Response", IEEE
 SoutheastCon 2014, Section II). On our transistors the relation does not hold
 yet. The row that checks it, Q at the -45 degree point of A(s), reads
-0.44 at tt against 0.7 to 1.4, because the Z stage's own drain capacitance
+0.43 at tt against 0.7 to 1.4, because the Z stage's own drain capacitance
 sits on the line beside the neutraliser (doc/notes/q-at-f45.md).
 
 ## Block diagram
@@ -77,19 +78,21 @@ The neutraliser is on whenever the channel is powered. The sequencer asserts
 
 The range is 0.12 V to 0.52 V. doc/range.md gives every device's saturation
 margin over it at each corner and at fast transistors, 1.32 V and 85 C, in mV
-and in Ut, from the `window` bench. The conveyor keeps a positive margin
-everywhere only from about 0.15 V to 0.38 V at the slow corners: the X and Z
-signal devices reach their knee at the bottom (near 0.17 V at fast transistors
-and 85 C), and the input pair's tail leaves saturation at the top. The fold
-cascode bias tracks the knee of the fold sinks, so the input pair stays in
-saturation at the bottom at every corner. The conveyor revision that was to
+and in Ut, from the `window` bench on the schematic core (2026-12-25). From
+the margins at the range ends, the conveyor keeps a positive margin everywhere
+only from about 0.15 V to 0.38 V at the slow corners: the X and Z signal
+devices reach their knee at the bottom (about 0.18 V at fast transistors and
+85 C), and the input pair's tail leaves saturation at the top. The fold
+cascode bias tracks the knee of the fold sinks, and the input pair keeps a
+positive margin at the bottom at the four corners and at fast transistors and
+85 C. The conveyor revision that was to
 close the range was built three times and not landed
 (doc/notes/conveyor-revision-attempts.md).
 
 The column offset from the X and Z mismatch is 16.7 mV at 1 sigma over the 20
 fixed seeds at tt (`offset` bench, the sign-off run of the results below),
-against a 3 mV budget, so 3 sigma adds about 50 mV at both ends of the range. The trim current that would bring it
-down is not built.
+against a 3 mV budget, so 3 sigma adds about 50 mV at both ends of the range.
+The trim current that would bring it down is not built.
 
 ## Results
 
@@ -155,8 +158,8 @@ since. There the 1024-sample SFDR was 36.2 dB to 44.5 dB over the corners, in
 line with the transistors' 64-sample figures of that conveyor. The smallest
 line capacitance that the model kept stable was 0.56 pF at ss_cold, and on
 transistors at that corner and at mid-range the line settled from 1.0 pF up.
-That is a result of one corner and one level, not a minimum. The channel is specified with its 2 pF line. A 1 pF
-line oscillates in hold at the top of the range at ss, 1.32 V, -20 C (312 mV
+That is a result of one corner and one level, not a minimum. The channel is
+specified with its 2 pF line. A 1 pF line oscillates in hold at the top of the range at ss, 1.32 V, -20 C (312 mV
 peak to peak on the line, a scratch run of the `linecap` bench with the pixel
 at 0.52 V on 2026-12-25, extracted nic), so no smaller line is supported.
 The noise at the hold node in track is an estimate from `.noise` (ngspice has

@@ -30,9 +30,9 @@ and with `--at temp=85` at ff_cold for the last column, on 2026-12-25.
 
 ## Placing the range
 
-- The bottom is set by the X and Z signal devices, which reach their knee near
-  0.13 V to 0.15 V at every corner and near 0.17 V at fast transistors and
-  85 C. Below the knee their triode conductance takes capacitance off the
+- The bottom is set by the X and Z signal devices. Their margins at 0.12 V
+  put their knee between about 0.11 V and 0.15 V at the four corners and near
+  0.18 V at fast transistors and 85 C. Below the knee their triode conductance takes capacitance off the
   neutraliser, so the range-bottom bandwidth at fast transistors and 85 C
   misses its row (doc/notes/fold-bias-fast-hot.md).
 - The fold cascode bias follows the knee of the fold sinks with temperature
@@ -40,9 +40,10 @@ and with `--at temp=85` at ff_cold for the last column, on 2026-12-25.
   at fast transistors and 85 C. There the X device's low gate voltage leaves
   the fold cascode 93 mV below its knee, and the follower's offset reaches
   6.1 mV.
-- The top is set by the input pair's tail at the slow corners, which leaves
-  saturation about 140 mV before 0.52 V, so every device keeps a positive
-  margin at every corner only up to about 0.38 V. The buffer's current source
+- The top is set by the input pair's tail at the slow corners, which is about
+  140 mV below its knee at 0.52 V. The tail follows the line, so every device
+  keeps a positive margin at every corner only up to about 0.38 V (an estimate
+  from the margin at 0.52 V, not a swept crossing). The buffer's current source
   reaches its knee at 0.52 V at ss_cold.
 - We keep the range at 0.12 V to 0.52 V, as specified, and list the rows that
   its ends cost in signoff/pending. The conveyor revision that was to close the

@@ -21,7 +21,7 @@ The 0.4 V swing of the line, x and z couples into `vbp` through the
 gate-drain capacitance of the wide devices that it drives (MXP, MZP and MT).
 The beta multiplier's own 20 uA diode restores `vbp` with a time constant of
 about 60 ns, and the neutraliser's currents, and with them the line through the
-1 kOhm, follow. The 1.35 pF only makes the kick smaller, not shorter.
+1 kOhm, follow. The 1.35 pF makes the kick smaller and its recovery slower.
 
 ## Fix
 

@@ -61,10 +61,12 @@ the time (settled value 50 ns to 60 ns after the step) unless marked.
   (settled value 260 ns after the step) took 18.7 ns at ss_cold: the class-A
   X stage has too little current for the rising full-scale step.
 - Attempt 3 reaches 90 MHz, and fails settling at both slow corners for the
-  same reason. At 0.5 of the current the X stage slews the 1 pF C_L at
-  0.23 mA at ss_hot, below the 0.27 mA that the step needs.
-- Wider pull-downs alone (1.5 times) dropped the fast-hot figure to 19 MHz,
-  because `comp` falls with them and the fold cascode leaves saturation.
+  same reason. At 0.5 of the current the X stage has about 0.23 mA at ss_hot
+  (0.77 of typical) to charge C_L on the rising step, below the 0.25 mA to
+  0.27 mA peak that the design review estimated for that step.
+- Wider pull-downs alone (1.5 times) dropped the fast-hot figure to 19 MHz.
+  The likely cause is that `comp` falls with them and takes the fold cascode
+  further out of saturation; no run separated it.
 
 A lower X and Z current is the lever for the fast hot bottom, and the rising
 step at the slow corners is the limit on it, so the row stays open with its
