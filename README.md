@@ -116,7 +116,7 @@ gives every row at every corner.
 | track settling, 0.4 V step | at most 15 ns | 11.40 ns | 13.68 ns (ss_cold) | extracted nic | met |
 | track settling, fast, 1.32 V, 85 C (project row) | at most 15 ns | | 14.16 ns | extracted nic | met |
 | source-to-hold bandwidth, worst of bottom, middle and top | at least 90 MHz | 103.7 MHz | 92.3 MHz (ff_cold) | extracted nic | met |
-| source-to-hold bandwidth, fast, 1.32 V, 85 C (project row) | at least 90 MHz | | 44.6 MHz | extracted nic | open |
+| source-to-hold bandwidth, fast, 1.32 V, 85 C (project row) | at least 90 MHz | | 44.6 MHz | extracted nic | open; at fast transistors and 85 C the range-bottom miss holds at 1.2 V as well as at 1.32 V |
 | neutraliser Q at 30 MHz | at least 8 | 7.57 | 2.00 (ff_cold) | extracted nic | open |
 | Q at the -45 degree point of A(s), tt | 0.7 to 1.4 | 0.43 | | extracted nic | open |
 | net capacitance in hold | at least 0.3 pF | 0.84 pF | 0.67 pF (ss_cold) | extracted nic | met |

@@ -57,6 +57,13 @@ run at 956dc95 in doc/crossings.md gives the same figures:
   after a fast supply ramp, with the line held near the supply and x at the
   rail.
 
+## Present conveyor
+
+The crossing run is not repeated on the present conveyor (replica fold bias
+and low-impedance bias lines). The channel still latches at ss_hot_bcs at the
+top of the range, after the pixel has been above it: the line stays high and
+x near the supply.
+
 ## Fix
 
 Not made. The misses share the cause of the open rows at the locked corners,
