@@ -188,7 +188,7 @@ N 1960 -150 2000 -150 {}
 N 2000 -170 2000 -150 {}
 N 2000 -150 2000 -70 {}
 N 2000 -150 2300 -150 {}
-T {five units of M4 at 100 uA, so
+T {five units of M4 at 90 uA, so
 that the drain kicks of the X and
 Z sources cannot move vbx far} 2050 -290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1980 -40 0 0 {name=MBC w=15u l=0.13u ng=3 model=sg13_lv_nmos spiceprefix=X m=1}
@@ -201,11 +201,14 @@ C {lab_wire.sym} 2000 90 0 0 {name=l8 sig_type=std_logic lab=source_sink}
 T {cascode at the fold level: at
 1.32 V no drain-voltage excess
 reaches the X and Z current} 2100 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1980 180 0 0 {name=MBN w=40u l=1u ng=10 model=sg13_lv_nmos spiceprefix=X m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1980 180 0 0 {name=MBN w=36u l=1u ng=9 model=sg13_lv_nmos spiceprefix=X m=1}
 C {lab_pin.sym} 1960 180 0 0 {name=l_vbn_1600 sig_type=std_logic lab=vbn}
 N 2000 210 2000 300 {}
 N 2000 180 2030 180 {}
-T {five units of M1} 2100 140 0 0 0.2 0.2 {}
+T {4.5 units of M1, 90 uA: the X and
+Z pull-downs stay near their knee at
+0.12 V when fast and hot, and the
+rising step still settles at ss_cold} 2100 120 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1750 -220 2 0 {name=CT w=15u l=15u model=cap_cmim spiceprefix=X m=1}
 N 1750 -250 1750 -300 {}
 N 1750 -190 1750 -120 {}

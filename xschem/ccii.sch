@@ -194,7 +194,7 @@ C {sg13g2_pr/cap_cmim.sym} 520 0 0 0 {name=CC w=19u l=19u model=cap_cmim spicepr
 T {0.55 pF Miller, 55 deg at ff_cold
 with the drawn wiring} 620 -30 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 760 -300 0 0 {name=MXP w=120u l=0.5u ng=30 model=sg13_lv_pmos spiceprefix=X m=1}
-T {30 units, 0.6 mA
+T {30 units, 0.54 mA
 class-A source} 850 -332 0 0 0.2 0.2 {}
 C {lab_pin.sym} 740 -300 0 0 {name=l_vbx_740_m300 sig_type=std_logic lab=vbx}
 C {sg13g2_pr/sg13_lv_nmos.sym} 760 200 0 0 {name=MXN w=160u l=0.13u ng=32 model=sg13_lv_nmos spiceprefix=X m=1}
