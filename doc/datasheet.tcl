@@ -1001,7 +1001,7 @@ para "Atinc is the track-and-hold front end of one column of an image-sensor rea
     "The pixel drives the column line through its source resistance, and a bootstrapped NMOS switch samples the line onto a 0.5 pF hold node." \
     "A PMOS source follower at 40 uA drives the column converter's sampling capacitor, and the sequencer `th_seq` makes the track phase from the chip clock."
 para "Alone, the line's RC would settle a full-scale step too slowly for the track phase." \
-    "We cancel about half of the line capacitance with a negative capacitor of about -1.1 pF to -1.35 pF at mid-range." \
+    "We cancel about half of the line capacitance with a negative capacitor of about -1.1 pF to -1.4 pF at mid-range." \
     "Toward the range bottom the figure moves away from that, because the X and Z pull-downs reach their knee there." \
     "It is a class-A CCII+ in negative impedance converter connection, loaded by a 1 pF cap_cmim, and it is on whenever the channel is powered." \
     "Because the conveyor's follower has a finite bandwidth w0, the neutraliser also carries a negative resistance, and its Q is w0/w (\"Parasitic Resistance in Non-Foster Circuits Caused by Current Conveyor Frequency Response\", IEEE SoutheastCon 2014, Section II)."
@@ -1160,7 +1160,7 @@ dict for {name -} $detailed {
 lappend lines "## Line capacitance" ""
 para "The channel is specified with its 2 pF line." \
     "The neutraliser places a negative capacitance on the line, so a shorter line leaves less net capacitance at the sampling node, and the node can become unstable." \
-    "A 1 pF line oscillates in hold at the top of the range at ss, 1.32 V, -20 C (312 mV peak to peak on the line, in a scratch run of the `linecap` bench with the pixel at 0.52 V on 2026-12-25, extracted nic), so no smaller line is supported."
+    "A 1 pF line oscillates in hold at the top of the range at ss, 1.32 V, -20 C (395 mV peak to peak on the line, in a scratch run of the `linecap` bench with the pixel at 0.52 V on 2026-12-25 at commit 6464b02, extracted nic), so no smaller line is supported."
 para "On transistors at $line_cap_corner and at mid-range, the line settles from [figure_text $line_cap_value] $line_cap_unit up." \
     "That is a result of one corner and one level, not a minimum." \
     "The figure comes from $long, which `make long` writes, with the source \"$line_cap_source\" and the run \"$line_cap_run\"."

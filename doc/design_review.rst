@@ -8,7 +8,8 @@ covers it. Findings P1 to P12 come from the first review, S1 to S6 from the
 second, and R1 to R9 from the third, which read the first channel and the
 conveyor revision planned for the corners. R10 and R11 come from runs of the
 drawn channel at fast transistors, 1.32 V and 85 C, and with the settled value
-taken long after the step. "Open" names the later part that will cover a
+taken long after the step, and R12 from a run at fast transistors, 1.08 V and
+85 C. "Open" names the later part that will cover a
 finding.
 
 .. list-table::
@@ -45,7 +46,7 @@ finding.
    * - P4
      - Class-A stages starve during a full-scale edge at ss_hot.
      - risk
-     - X and Z stages at 0.6 mA.
+     - X and Z stages at 0.54 mA.
      - ``settle`` printed the X pull-down's smallest current
        (``x_current_min_ua``) while the core was a schematic. The probe
        reached an inner net through a controlled source, which the extracted
@@ -242,3 +243,9 @@ finding.
      - blocking
      - Low-impedance copies ``vbx`` and ``vbt`` drive the conveyor.
      - ``settle`` with a late settled value, ``step_sample`` row.
+   * - R12
+     - At fast transistors, 1.08 V and 85 C the triode pull-downs take
+       capacitance off the neutraliser at 0.12 V: 89.2 MHz.
+     - blocking
+     - X and Z current 10 % lower, from the ``vbx`` copy.
+     - ``bandwidth_fast_hot_low`` row.

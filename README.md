@@ -4,7 +4,7 @@ Atinc is the track-and-hold front end of one column of an image-sensor readout
 on IHP SG13G2. The pixel drives a column line of 2 pF through about 1 kOhm,
 which alone would take 16 ns to settle a 0.4 V step to 1 mV. A class-A CCII+
 in negative impedance converter connection, loaded by a cap_cmim, puts about
--1.1 pF to -1.35 pF on the line at mid-range (Im Y / w at 30 MHz from the
+-1.1 pF to -1.4 pF on the line at mid-range (Im Y / w at 30 MHz from the
 `zin` bench at 0.32 V, extracted nic, sign-off run of the results below) and
 cancels about half of it. Toward the range bottom the figure moves away from
 that, because the X and Z pull-downs reach their knee there. A bootstrapped
@@ -21,7 +21,7 @@ negative resistance of 1/(w0 C) and its Q is w0/w ("Parasitic Resistance in
 Non-Foster Circuits Caused by Current Conveyor Frequency Response", IEEE
 SoutheastCon 2014, Section II). On our transistors the relation does not hold
 yet. The row that checks it, Q at the -45 degree point of A(s), reads
-0.43 at tt against 0.7 to 1.4, because the Z stage's own drain capacitance
+0.46 at tt against 0.7 to 1.4 in the sign-off run of the results below, because the Z stage's own drain capacitance
 sits on the line beside the neutraliser (doc/notes/q-at-f45.md).
 
 ## Block diagram
@@ -40,8 +40,8 @@ sits on the line beside the neutraliser (doc/notes/q-at-f45.md).
 
 | block | kind | function |
 |---|---|---|
-| `bias` | xschem | beta multiplier on rsil, 20 uA reference, start-up released by vbn; fold cascode bias `vbcn` from a replica on rsil; low-impedance copies `vbx` (100 uA, X and Z sources) and `vbt` (40 uA, tail) |
-| `ccii` | xschem | PMOS pair into a folded cascode, class-A X and Z stages at 0.6 mA, RC compensation from Comp to x (0.55 pF), recovery clamp from x into fold2 |
+| `bias` | xschem | beta multiplier on rsil, 20 uA reference, start-up released by vbn; fold cascode bias `vbcn` from a replica on rsil; low-impedance copies `vbx` (90 uA, X and Z sources) and `vbt` (40 uA, tail) |
+| `ccii` | xschem | PMOS pair into a folded cascode, class-A X and Z stages at 0.54 mA, RC compensation from Comp to x (0.55 pF), recovery clamp from x into fold2 |
 | `nic` | xschem, drawn | `ccii` with Y and Z on the line and a 1 pF cap_cmim at x; the drawn core (layout/nic.tcl, Magic) |
 | `switch` | xschem | bootstrapped 2.8 um NMOS, bootstrapped half-size dummy, clock buffers, 0.475 pF hold cap_cmim |
 | `buffer` | xschem | PMOS source follower at 40 uA from a low-density local mirror, well tied to its source |
@@ -77,11 +77,12 @@ The neutraliser is on whenever the channel is powered. The sequencer asserts
 ## Signal range
 
 The range is 0.12 V to 0.52 V. doc/range.md gives every device's saturation
-margin over it at each corner and at fast transistors, 1.32 V and 85 C, in mV
-and in Ut, from the `window` bench on the schematic core (2026-12-25). From
+margin over it at each corner and at fast transistors and 85 C at 1.08 V and
+1.32 V, in mV and in Ut, from the `window` bench on the schematic core
+(2026-12-25, commit 6464b02). From
 the margins at the range ends, the conveyor keeps a positive margin everywhere
 only from about 0.15 V to 0.38 V at the slow corners: the X and Z signal
-devices reach their knee at the bottom (about 0.18 V at fast transistors and
+devices reach their knee at the bottom (about 0.17 V at fast transistors and
 85 C), and the input pair's tail leaves saturation at the top. The fold
 cascode bias tracks the knee of the fold sinks, and the input pair keeps a
 positive margin at the bottom at the four corners and at fast transistors and
@@ -89,7 +90,7 @@ positive margin at the bottom at the four corners and at fast transistors and
 close the range was built three times and not landed
 (doc/notes/conveyor-revision-attempts.md).
 
-The column offset from the X and Z mismatch is 16.7 mV at 1 sigma over the 20
+The column offset from the X and Z mismatch is 15.5 mV at 1 sigma over the 20
 fixed seeds at tt (`offset` bench, the sign-off run of the results below),
 against a 3 mV budget, so 3 sigma adds about 50 mV at both ends of the range.
 The trim current that would bring it down is not built.
@@ -97,7 +98,7 @@ The trim current that would bring it down is not built.
 ## Results
 
 Figures from the whole `signoff run signoff/atinc.toml` that `.ci/run` made on a
-clean clone of commit d9ff189 on 2026-12-25 (13.7 min on 8 cores, 85 min of
+clean clone of commit 6464b02 on 2026-12-25 (13.4 min on 8 cores, 77 min of
 CPU time for the whole of `.ci/run`). The
 neutraliser core runs from Magic's extraction of the drawn layout (capacitance
 only), and bias, switch and buffer are schematics, so signoff labels every row
@@ -105,44 +106,45 @@ only), and bias, switch and buffer are schematics, so signoff labels every row
 from those same netlists at each corner, and the flow rows the routed
 sequencer. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold
 (1.08 V, -20 C) and ff_cold (1.32 V, -20 C), with the kit's worst passives at
-the slow corners and best at the fast one. The rows marked fast, 1.32 V, 85 C
-run the ff_cold corner at 85 C. In the table, "extracted nic" is
+the slow corners and best at the fast one. The rows marked fast and 85 C run
+the ff_cold corner at 85 C, at the supply named. In the table, "extracted nic" is
 the channel with nic from its extraction and the other blocks as schematics,
 and "model" is the sequencer or the channel model in Icarus. doc/datasheet.md
 gives every row at every corner.
 
 | row | specification | tt | worst corner | from | status |
 |---|---|---|---|---|---|
-| track settling, 0.4 V step | at most 15 ns | 11.40 ns | 13.68 ns (ss_cold) | extracted nic | met |
-| track settling, fast, 1.32 V, 85 C (project row) | at most 15 ns | | 14.16 ns | extracted nic | met |
-| source-to-hold bandwidth, worst of bottom, middle and top | at least 90 MHz | 103.7 MHz | 92.3 MHz (ff_cold) | extracted nic | met |
-| source-to-hold bandwidth, fast, 1.32 V, 85 C (project row) | at least 90 MHz | | 44.6 MHz | extracted nic | open; at fast transistors and 85 C the range-bottom miss holds at 1.2 V as well as at 1.32 V |
-| neutraliser Q at 30 MHz | at least 8 | 7.57 | 2.00 (ff_cold) | extracted nic | open |
-| Q at the -45 degree point of A(s), tt | 0.7 to 1.4 | 0.43 | | extracted nic | open |
-| net capacitance in hold | at least 0.3 pF | 0.84 pF | 0.67 pF (ss_cold) | extracted nic | met |
-| net capacitance, 20 mismatch samples | at least 0.3 pF | 0.76 pF (sample 10) | | extracted nic | met |
-| follower phase margin | at least 55 deg | 64.9 deg | 59.2 deg (ff_cold) | extracted nic | met |
+| track settling, 0.4 V step | at most 15 ns | 11.31 ns | 14.39 ns (ss_cold) | extracted nic | met |
+| track settling, fast, 1.32 V, 85 C (project row) | at most 15 ns | | 12.40 ns | extracted nic | met |
+| source-to-hold bandwidth, worst of bottom, middle and top | at least 90 MHz | 108.5 MHz | 97.4 MHz (ff_cold) | extracted nic | met |
+| source-to-hold bandwidth, fast, 1.2 V and 1.32 V, 85 C (project row) | at least 90 MHz | | 51.2 MHz (1.32 V); 75.5 MHz at 1.2 V | extracted nic | open, out of reach on this conveyor |
+| source-to-hold bandwidth, fast, 1.08 V, 85 C (project row) | at least 90 MHz | | 92.8 MHz | extracted nic | met |
+| neutraliser Q at 30 MHz | at least 8 | 7.61 | 2.32 (ff_cold) | extracted nic | open |
+| Q at the -45 degree point of A(s), tt | 0.7 to 1.4 | 0.46 | | extracted nic | open |
+| net capacitance in hold | at least 0.3 pF | 0.81 pF | 0.65 pF (ss_cold) | extracted nic | met |
+| net capacitance, 20 mismatch samples | at least 0.3 pF | 0.73 pF (sample 10) | | extracted nic | met |
+| follower phase margin | at least 55 deg | 63.1 deg | 57.4 deg (ff_cold) | extracted nic | met |
 | bias start-up, current over design | at least 0.5 | 1.02 | 0.77 (ss_cold) | extracted nic | met |
-| SFDR at the buffer output | at least 54 dB | 44.8 dB | 43.5 dB (ss_hot) | extracted nic | open |
+| SFDR at the buffer output | at least 54 dB | 45.4 dB | 44.1 dB (ss_hot) | extracted nic | open |
 | hold error at 85 C | at most 2 mV | 0.17 mV | 0.27 mV (ff_cold) | extracted nic | met |
-| power at tt | at most 3.5 mW | 2.41 mW | | extracted nic | met |
-| channel error, tt | at most 3 mV | 1.10 mV | | extracted nic | met |
-| channel error, every corner | at most 3 mV | 1.10 mV | 5.34 mV (ss_cold) | extracted nic | open |
-| model bandwidth against the transistors | at most 10 % | 3.5 % | 6.4 % (ss_cold) | model | met |
+| power at tt | at most 3.5 mW | 2.27 mW | | extracted nic | met |
+| channel error, tt | at most 3 mV | 0.85 mV | | extracted nic | met |
+| channel error, every corner | at most 3 mV | 0.85 mV | 5.09 mV (ss_cold) | extracted nic | open |
+| model bandwidth against the transistors | at most 10 % | 4.1 % | 7.0 % (ss_cold) | model | met |
 | sequencer bench, failed checks | 0 | 0 | | model | met |
 | sequencer reset test, unknown outputs | 0 | 0 | | model | met |
 | sequencer slack, slow and fast, 5 % derate | at least 0 ns | 0.101 ns | | routed sequencer | met |
 | sequencer routing and antenna violations | 0 | 0 | | routed sequencer | met |
-| first held sample after a full-scale step against the sample five periods later (project row) | at most 1 mV | 0.06 mV | 0.60 mV (ss_cold) | extracted nic | met |
-| recovery after an overdriven pixel (project row) | at most 3 mV | 0.26 mV | 2.72 mV (ss_cold) | extracted nic | met |
-| column offset, 1 sigma of 20 seeds (project row) | at most 3 mV | 16.7 mV | | extracted nic | open |
-| first valid sample after a supply ramp (project row) | at most 3 mV | 1.06 mV | 4.89 mV (ss_hot) | extracted nic | open |
+| first held sample after a full-scale step against the sample five periods later (project row) | at most 1 mV | 0.06 mV | 0.83 mV (ss_cold) | extracted nic | met |
+| recovery after an overdriven pixel (project row) | at most 3 mV | 0.15 mV | 2.48 mV (ss_cold) | extracted nic | met |
+| column offset, 1 sigma of 20 seeds (project row) | at most 3 mV | 15.5 mV | | extracted nic | open |
+| first valid sample after a supply ramp (project row) | at most 3 mV | 0.80 mV | 4.33 mV (ss_hot) | extracted nic | open |
 
 The drawn core on its own (`signoff run signoff/nic.toml`) passes the kit's
 KLayout DRC with no error and netgen LVS with a match, in 9,793 um2. The
 project's own rule script finds no LU.b or wide-metal spacing violation. Its Q
-row is judged on the schematic item only, because `bias` is not drawn (a
-'tool:' row in `signoff/pending`).
+row is judged on the schematic item only, because `bias` is not drawn, as
+`signoff help` documents (a row in `signoff/pending`).
 
 Four planted faults are caught: a pedestal dummy as wide as the switch (hold
 error, and a pedestal of the model), a bias resistor ten times too long
@@ -159,11 +161,12 @@ line with the transistors' 64-sample figures of that conveyor. The smallest
 line capacitance that the model kept stable was 0.56 pF at ss_cold, and on
 transistors at that corner and at mid-range the line settled from 1.0 pF up.
 That is a result of one corner and one level, not a minimum. The channel is
-specified with its 2 pF line. A 1 pF line oscillates in hold at the top of the range at ss, 1.32 V, -20 C (312 mV
-peak to peak on the line, a scratch run of the `linecap` bench with the pixel
-at 0.52 V on 2026-12-25, extracted nic), so no smaller line is supported.
+specified with its 2 pF line. A 1 pF line oscillates in hold at the top of
+the range at ss, 1.32 V, -20 C (395 mV peak to peak on the line, a scratch
+run of the `linecap` bench with the pixel at 0.52 V on 2026-12-25 at commit
+6464b02, extracted nic), so no smaller line is supported.
 The noise at the hold node in track is an estimate from `.noise` (ngspice has
-no periodic noise analysis), 356 uV rms at tt, mostly from the neutraliser
+no periodic noise analysis), 348 uV rms at tt, mostly from the neutraliser
 (`make noise` in the same `.ci/run`).
 
 Every open row and part is listed with its reason in `signoff/pending`, which

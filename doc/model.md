@@ -15,21 +15,21 @@ The parameters come from block runs at each corner (model/nic_fit.spice, model/s
 The neutraliser is read at 90 MHz. The source and the line are those of the bw bench, and the wiring is the channel level's estimate.
 The `model` bench then runs the bw bench's tones through the model and through the transistor channel, and compares the two bandwidths.
 
-The figures below come from `signoff sim signoff/atinc.toml model` at each corner, run by `make model` at commit 5939463 on 2026-12-25.
+The figures below come from `signoff sim signoff/atinc.toml model` at each corner, run by `make model` at commit 6464b02 on 2026-12-25.
 
 | quantity | unit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
 | line, wiring and switch input (C_LINE) | pF | 2.058 | 2.056 | 2.056 | 2.059 |
-| neutralised capacitance (C_NEUTRAL) | pF | 1.3 | 1.5 | 1.533 | 1.159 |
-| follower bandwidth w0/2pi (F0) | MHz | 214.3 | 144.6 | 184.8 | 313.2 |
+| neutralised capacitance (C_NEUTRAL) | pF | 1.328 | 1.537 | 1.561 | 1.179 |
+| follower bandwidth w0/2pi (F0) | MHz | 217.1 | 146.7 | 187.2 | 317.1 |
 | switch on-resistance (R_ON) | Ohm | 277.9 | 394.7 | 356.9 | 222.5 |
 | hold node (C_HOLD) | pF | 0.5353 | 0.5821 | 0.6151 | 0.489 |
 | pedestal (PEDESTAL) | mV | 0.3391 | 0.3208 | 0.3096 | 0.4041 |
 | buffer gain (GAIN) |  | 0.9548 | 0.9536 | 0.9506 | 0.9547 |
 | buffer offset (OFFSET) | mV | 385.9 | 396.3 | 483.1 | 371.1 |
-| source-to-hold bandwidth, transistors | MHz | 128.7 | 122.2 | 135.3 | 127.7 |
-| source-to-hold bandwidth, model | MHz | 124.1 | 118.3 | 126.5 | 124.2 |
-| model against transistors | % | 3.55 | 3.209 | 6.445 | 2.783 |
+| source-to-hold bandwidth, transistors | MHz | 131.4 | 124.7 | 138 | 130.2 |
+| source-to-hold bandwidth, model | MHz | 126 | 120.7 | 128.3 | 125.9 |
+| model against transistors | % | 4.132 | 3.232 | 7.009 | 3.321 |
 
 The parameters as the model takes them, in SI units:
 
@@ -41,12 +41,12 @@ The parameters as the model takes them, in SI units:
 | `V_MID` | 0.32 | 0.32 | 0.32 | 0.32 |
 | `V_LOW` | 0.12 | 0.12 | 0.12 | 0.12 |
 | `V_HIGH` | 0.52 | 0.52 | 0.52 | 0.52 |
-| `C_NEUTRAL` | 1.3003e-12 | 1.4996e-12 | 1.5334e-12 | 1.1586e-12 |
-| `C_NEUTRAL_D1` | 8.1208e-13 | 1.272e-12 | 1.1497e-12 | 5.9294e-13 |
-| `C_NEUTRAL_D2` | -3.849e-12 | -3.3935e-12 | 1.2453e-12 | -2.819e-12 |
-| `F0` | 2.1428e+08 | 1.4458e+08 | 1.8483e+08 | 3.1315e+08 |
-| `F0_D1` | 1.7019e+08 | -3.494e+06 | -1.6062e+08 | 4.188e+08 |
-| `F0_D2` | -5.7732e+08 | -7.3886e+08 | -1.1711e+09 | -1.519e+09 |
+| `C_NEUTRAL` | 1.3282e-12 | 1.5373e-12 | 1.561e-12 | 1.1793e-12 |
+| `C_NEUTRAL_D1` | 7.0704e-13 | 1.1473e-12 | 1.0842e-12 | 5.1924e-13 |
+| `C_NEUTRAL_D2` | -3.2769e-12 | -2.6484e-12 | 1.6384e-12 | -2.4417e-12 |
+| `F0` | 2.1712e+08 | 1.4667e+08 | 1.8716e+08 | 3.1705e+08 |
+| `F0_D1` | 1.5995e+08 | -6.194e+06 | -1.5877e+08 | 3.9039e+08 |
+| `F0_D2` | -5.1983e+08 | -7.1936e+08 | -1.181e+09 | -1.3727e+09 |
 | `R_ON` | 277.94 | 394.72 | 356.93 | 222.49 |
 | `R_ON_D1` | 94.221 | 146.65 | 172.77 | 65.181 |
 | `R_ON_D2` | -0.90714 | 2.8857 | -4.7286 | 1.8071 |
@@ -61,7 +61,7 @@ The row model_bandwidth (at most 10 %) as signoff judged it. Signoff says "on th
 
 | corner | verdict |
 |---|---|
-| tt | met on the schematic: 3.54998 % (at most 10) at tt |
-| ss_hot | met on the schematic: 3.20892 % (at most 10) at ss_hot |
-| ss_cold | met on the schematic: 6.44459 % (at most 10) at ss_cold |
-| ff_cold | met on the schematic: 2.78263 % (at most 10) at ff_cold |
+| tt | met on the schematic: 4.13199 % (at most 10) at tt |
+| ss_hot | met on the schematic: 3.23197 % (at most 10) at ss_hot |
+| ss_cold | met on the schematic: 7.009 % (at most 10) at ss_cold |
+| ff_cold | met on the schematic: 3.32126 % (at most 10) at ff_cold |

@@ -26,7 +26,8 @@ about 60 ns, and the neutraliser's currents, and with them the line through the
 ## Fix
 
 `bias` now drives the conveyor from two low-impedance lines of its own, each a
-PMOS diode on an NMOS copy of the reference current. `vbx` (100 uA) biases MXP
+PMOS diode on an NMOS copy of the reference current. `vbx` (100 uA in this
+fix, 90 uA since doc/notes/bandwidth-fast-hot-low-supply.md) biases MXP
 and MZP, `vbt` (40 uA) biases the tail MT, and the beta multiplier's `vbp`
 keeps only the buffer's mirror and M9. Each copy is cascoded from `vbcn`, so
 that its current does not rise with the supply. The tail's copy has a cascode

@@ -44,30 +44,26 @@ gives every row of that run.
 
 ## Bandwidth at the range bottom, fast and hot
 
-The bandwidth at 0.122 V at fast, 1.32 V, 85 C stays at 44.6 MHz on the landed
-design, because the pull-downs are 56 mV below their knee there. Three
-attempts were run on the extracted netlist of the earlier core with the device
-sizes edited in the netlist (2026-12-25), each with the replica bias above.
-Bandwidths are the worst of the three tone centres, settling is the bench of
-the time (settled value 50 ns to 60 ns after the step) unless marked.
+In the sign-off run of `.ci/run` on a clean clone of 6464b02 (2026-12-25,
+extracted nic), the bandwidth at the range bottom at fast transistors and
+85 C is 51.2 MHz at 1.32 V and 75.5 MHz at 1.2 V. The pull-downs sit about
+55 mV below their knee at 0.12 V there (doc/range.md). Three attempts at
+1.32 V were run on the extracted netlist of the earlier core, each with the
+replica bias above. Each has its own record, and the row
+`bandwidth_fast_hot` names the three as out of reach:
 
-| attempt | bw, fast hot | bw, ff_cold | phase margin, ff_cold | settling, fast hot | settling, ss_hot / ss_cold |
-|---|---|---|---|---|---|
-| 1: replica bias alone | 46.4 MHz | 86.9 MHz | 58.8 deg | 11.5 ns | 11.4 ns / not run |
-| 2: X and Z current 0.75, pull-downs 0.75 wide, Rz 80 um | 69.1 MHz | 101.7 MHz | 56.8 deg | 10.4 ns | 10.2 ns / 12.6 ns |
-| 3: X and Z current 0.5, pull-downs 0.6 wide, Rz 110 um, Cc 20 um | 94.8 MHz | 122.3 MHz | 55.6 deg | 10.3 ns | 19.5 ns / 22.2 ns |
+- doc/notes/fast-hot-bandwidth/attempt-1.md, the replica bias alone: 46.4 MHz.
+- doc/notes/fast-hot-bandwidth/attempt-2.md, X and Z current 0.75: 69.1 MHz,
+  and 18.7 ns of settling at ss_cold on the redrawn core.
+- doc/notes/fast-hot-bandwidth/attempt-3.md, X and Z current 0.5: 94.8 MHz,
+  and 19.5 ns and 22.2 ns of settling at ss_hot and ss_cold.
 
-- Attempt 2 on the redrawn, extracted core with the settle bench of today
-  (settled value 260 ns after the step) took 18.7 ns at ss_cold: the class-A
-  X stage has too little current for the rising full-scale step.
-- Attempt 3 reaches 90 MHz, and fails settling at both slow corners for the
-  same reason. At 0.5 of the current the X stage has about 0.23 mA at ss_hot
-  (0.77 of typical) to charge C_L on the rising step, below the 0.25 mA to
-  0.27 mA peak that the design review estimated for that step.
-- Wider pull-downs alone (1.5 times) dropped the fast-hot figure to 19 MHz.
-  The likely cause is that `comp` falls with them and takes the fold cascode
-  further out of saturation; no run separated it.
+Wider pull-downs alone (1.5 times) dropped the fast-hot figure to 19 MHz.
+The likely cause is that `comp` falls with them and takes the fold cascode
+further out of saturation. No run separated it.
 
 A lower X and Z current is the lever for the fast hot bottom, and the rising
-step at the slow corners is the limit on it, so the row stays open with its
-best figure. Attempts 2 and 3 are not landed.
+step at the slow corners is the limit on it. The landed current is 0.9 of the
+value that these attempts started from, and it closes the 1.08 V case
+(doc/notes/bandwidth-fast-hot-low-supply.md). The 1.2 V case shares the cause
+and the lever. The row stays open at 1.2 V and 1.32 V with its best figures.
