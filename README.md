@@ -20,9 +20,10 @@ is the bandwidth of the conveyor's follower, so the neutraliser carries a
 negative resistance of 1/(w0 C) and its Q is w0/w ("Parasitic Resistance in
 Non-Foster Circuits Caused by Current Conveyor Frequency Response", IEEE
 SoutheastCon 2014, Section II). On our transistors the relation does not hold
-yet. The row that checks it, Q at the -45 degree point of A(s), reads
-0.46 at tt against 0.7 to 1.4 in the sign-off run of the results below, because the Z stage's own drain capacitance
-sits on the line beside the neutraliser (doc/notes/q-at-f45.md).
+yet. The row that checks it, Q at the -45 degree point of A(s), reads 0.46 at
+tt against 0.7 to 1.4 in the sign-off run of the results below, because the
+Z stage's own drain capacitance sits on the line beside the neutraliser
+(doc/notes/q-at-f45.md).
 
 ## Block diagram
 
@@ -99,7 +100,8 @@ The trim current that would bring it down is not built.
 
 Figures from the whole `signoff run signoff/atinc.toml` that `.ci/run` made on a
 clean clone of commit 6464b02 on 2026-12-25 (13.4 min on 8 cores, 77 min of
-CPU time for the whole of `.ci/run`). The
+CPU time for the whole of `.ci/run`). A second run on a clean clone of e0b40c3
+gave the same table, and the datasheet comes from it. The
 neutraliser core runs from Magic's extraction of the drawn layout (capacitance
 only), and bias, switch and buffer are schematics, so signoff labels every row
 "schematic". The model rows run the real-number model with parameters fitted

@@ -8,7 +8,7 @@ Alone, the line's RC would settle a full-scale step too slowly for the track pha
 
 The neutraliser core (`nic`) is drawn. Every transistor figure below runs on Magic's extraction of nic (capacitance only), with bias, switch and buffer from their schematics and estimated wire loads between the blocks.
 
-The rows and plots below come from the sign-off run of signoff/atinc.toml in build/signoff/atinc. Its report.json was written on 2026-12-25 09:25 UTC with the verdict OPEN. `make test` started the run at commit 6464b02 on 2026-12-25 09:12:40 UTC, as build/signoff/run.txt records.
+The rows and plots below come from the sign-off run of signoff/atinc.toml in build/signoff/atinc. Its report.json was written on 2026-12-25 09:48 UTC with the verdict OPEN. `make test` started the run at commit e0b40c3 on 2026-12-25 09:36:38 UTC, as build/signoff/run.txt records.
 
 The run's own inputs outside build/ (benches, channel netlist, planted faults) match the checkout that made this datasheet, by the hashes in report.json.
 
@@ -225,12 +225,6 @@ The open items stand in signoff/pending, which we read when the datasheet was ma
 |---|---|
 | `nic:spec:q_30mhz` | bias is not drawn, so signoff judges this row on its schematic item alone, as its help documents (the q_30mhz/schematic row below); the atinc configuration runs the same zin bench on the extracted nic with the schematic bias, and its figures are those of atinc:spec:q_30mhz |
 | `nic:spec:q_30mhz/schematic` | 2.32 at ff_cold, 2.83 at ss_cold, 3.70 at ss_hot, 7.61 at tt, extracted nic with the schematic bias; set by the range ends (doc/range.md) |
-
-### Project tools
-
-| item | reason |
-|---|---|
-| `before_stop_hook` | the before-stop hook that comes with the shared plan runs .ci/run in the working tree, because the backquoted `bash .ci/run` in its unquoted here-document is a command substitution; run once with a time limit, it started make clean and make test in the working tree and was stopped, and its checks were made by hand |
 
 ## Plots
 

@@ -37,7 +37,7 @@ columns, on 2026-12-25 at commit 6464b02.
   conductance takes capacitance off the neutraliser. At fast transistors and
   85 C the range-bottom bandwidth therefore misses its row at 1.2 V and
   1.32 V (doc/notes/fold-bias-fast-hot.md). It holds at 1.08 V with X and Z
-  stages of 0.54 mA at tt (doc/notes/bandwidth-fast-hot-low-supply.md).
+  stages of 0.54 mA (design value) (doc/notes/bandwidth-fast-hot-low-supply.md).
 - The fold cascode bias follows the knee of the fold sinks with temperature
   (a replica on rsil in `bias`), so the input pair keeps 60 mV at the bottom
   at fast transistors, 1.32 V and 85 C. There the X device's low gate voltage

@@ -27,8 +27,9 @@ difference between the two levels is 0.55 pF. No run separated the terms.
 
 MBN in `bias`, the copy of the reference that feeds the `vbx` line, went
 from five to four and a half units of M1: 36 um / 1 um, 90 uA. The X and Z
-stages now carry 10 % less current at every corner: 0.54 mA at tt, and
-653 uA against 721 uA at fast, 1.08 V, 85 C. The pull-down's conductance at
+stages now carry 10 % less current at every corner: a design value of
+0.54 mA (519 uA at tt and 0.32 V on the schematic, against 574 uA), and 653 uA
+against 721 uA at fast, 1.08 V, 85 C. The pull-down's conductance at
 0.12 V is then 1.89 mS. Its margin only moves from -48 mV to -46 mV, but the
 neutraliser gives -0.50 pF at 0.12 V. The nic layout is unchanged, because
 `bias` is not drawn.
