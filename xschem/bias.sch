@@ -205,9 +205,9 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1980 180 0 0 {name=MBN w=36u l=1u ng=9 model=sg13
 C {lab_pin.sym} 1960 180 0 0 {name=l_vbn_1600 sig_type=std_logic lab=vbn}
 N 2000 210 2000 300 {}
 N 2000 180 2030 180 {}
-T {4.5 units of M1, 90 uA: the X and
-Z pull-downs stay near their knee at
-0.12 V when fast and hot, and the
+T {4.5 units of M1, 90 uA: less triode
+conductance in the X and Z pull-downs
+at 0.12 V when fast and hot, and the
 rising step still settles at ss_cold} 2100 120 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1750 -220 2 0 {name=CT w=15u l=15u model=cap_cmim spiceprefix=X m=1}
 N 1750 -250 1750 -300 {}

@@ -44,5 +44,5 @@ C {lab_pin.sym} -80 120 0 0 {name=l_vbx sig_type=std_logic lab=vbx}
 C {lab_pin.sym} -80 140 0 0 {name=l_vbcn sig_type=std_logic lab=vbcn}
 C {sg13g2_pr/cap_cmim.sym} 360 70 0 0 {name=CL w=25u l=25u model=cap_cmim spiceprefix=X m=1}
 T {0.94 pF; with Cc and the x wiring about
--1.1 pF at mid-range at tt, enough for
+-1.2 pF at mid-range at tt, enough for
 90 MHz at the range bottom at ff_cold} 440 60 0 0 0.2 0.2 {}
