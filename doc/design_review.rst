@@ -249,3 +249,9 @@ finding.
      - blocking
      - X and Z current 10 % lower, from the ``vbx`` copy.
      - ``bandwidth_fast_hot_low`` row.
+   * - R13
+     - With 10 % less X and Z current, the rising step at slow transistors and
+       -20 C rang past 15 ns between 1.11 V and 1.14 V.
+     - blocking
+     - Nulling resistor of 680 Ohm, so the faster follower damps the ring.
+     - ``settle_slow_cold_supply`` row.

@@ -242,7 +242,7 @@ rect nwell 1.0 29.4 29.6 38.0
 # NULLING RESISTOR
 set xz 57.0
 set yz -7.5
-place [device rsil w 0.75 l 60 bar 0 guard 0] $xz $yz 90
+place [device rsil w 0.62 l 60 bar 0 guard 0] $xz $yz 90
 foreach x [list [expr {$xz - 30.2}] [expr {$xz + 30.2}]] {
     rect metal2 [expr {$x - 0.3}] [expr {$yz - 0.43}] [expr {$x + 0.3}] [expr {$yz + 0.43}]
     rect via2 [expr {$x - 0.1}] [expr {$yz - 0.2}] [expr {$x + 0.1}] [expr {$yz + 0.2}]

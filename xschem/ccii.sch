@@ -187,9 +187,11 @@ T {recovery clamp into fold2,
 1u/0.5u releases ss_cold and
 leaks under 0.5 uA at 0.52 V} 470 -330 0 0 0.2 0.2 {}
 C {lab_pin.sym} 500 -210 2 0 {name=l_fold2_500_m210 sig_type=std_logic lab=fold2}
-C {sg13g2_pr/rsil.sym} 520 -90 0 0 {name=RZ body=vss w=0.75u l=60u b=0 model=rsil spiceprefix=X m=1}
-T {560 Ohm moves the zero
-left of the X pole} 640 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 520 -90 0 0 {name=RZ body=vss w=0.62u l=60u b=0 model=rsil spiceprefix=X m=1}
+T {680 Ohm moves the zero left
+of the X pole, and the faster
+follower damps the line's ring
+at ss_cold} 640 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 520 0 0 0 {name=CC w=19u l=19u model=cap_cmim spiceprefix=X m=1}
 T {0.55 pF Miller, 55 deg at ff_cold
 with the drawn wiring} 620 -30 0 0 0.2 0.2 {}
