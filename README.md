@@ -20,7 +20,7 @@ is the bandwidth of the conveyor's follower, so the neutraliser carries a
 negative resistance of 1/(w0 C) and its Q is w0/w ("Parasitic Resistance in
 Non-Foster Circuits Caused by Current Conveyor Frequency Response", IEEE
 SoutheastCon 2014, Section II). On our transistors the relation does not hold
-yet. The row that checks it, Q at the -45 degree point of A(s), reads 0.46 at
+yet. The row that checks it, Q at the -45 degree point of A(s), reads 0.41 at
 tt against 0.7 to 1.4 in the sign-off run of the results below, because the
 Z stage's own drain capacitance sits on the line beside the neutraliser
 (doc/notes/q-at-f45.md).
@@ -91,17 +91,19 @@ positive margin at the bottom at the four corners and at fast transistors and
 close the range was built three times and not landed
 (doc/notes/conveyor-revision-attempts.md).
 
-The column offset from the X and Z mismatch is 15.5 mV at 1 sigma over the 20
+The column offset from the X and Z mismatch is 17.5 mV at 1 sigma over the 20
 fixed seeds at tt (`offset` bench, the sign-off run of the results below),
 against a 3 mV budget, so 3 sigma adds about 50 mV at both ends of the range.
-The trim current that would bring it down is not built.
+The same seeds gave 15.5 mV before the last redraw of the core renumbered its
+extracted devices, and the earlier numbering still gives 15.5 mV on the
+present circuit (doc/notes/settle-slow-cold-supply.md). The trim current that
+would bring it down is not built.
 
 ## Results
 
 Figures from the whole `signoff run signoff/atinc.toml` that `.ci/run` made on a
-clean clone of commit 6464b02 on 2026-12-25 (13.4 min on 8 cores, 77 min of
-CPU time for the whole of `.ci/run`). A second run on a clean clone of e0b40c3
-gave the same table, and the datasheet comes from it. The
+clean clone of commit a1158c3 on 2026-12-25 (16.4 min on 8 cores), and the
+datasheet comes from the same run. The
 neutraliser core runs from Magic's extraction of the drawn layout (capacitance
 only), and bias, switch and buffer are schematics, so signoff labels every row
 "schematic". The model rows run the real-number model with parameters fitted
@@ -116,30 +118,31 @@ gives every row at every corner.
 
 | row | specification | tt | worst corner | from | status |
 |---|---|---|---|---|---|
-| track settling, 0.4 V step | at most 15 ns | 11.31 ns | 14.39 ns (ss_cold) | extracted nic | met |
-| track settling, fast, 1.32 V, 85 C (project row) | at most 15 ns | | 12.40 ns | extracted nic | met |
-| source-to-hold bandwidth, worst of bottom, middle and top | at least 90 MHz | 108.5 MHz | 97.4 MHz (ff_cold) | extracted nic | met |
-| source-to-hold bandwidth, fast, 1.2 V and 1.32 V, 85 C (project row) | at least 90 MHz | | 51.2 MHz (1.32 V); 75.5 MHz at 1.2 V | extracted nic | open, out of reach on this conveyor |
-| source-to-hold bandwidth, fast, 1.08 V, 85 C (project row) | at least 90 MHz | | 92.8 MHz | extracted nic | met |
-| neutraliser Q at 30 MHz | at least 8 | 7.61 | 2.32 (ff_cold) | extracted nic | open |
-| Q at the -45 degree point of A(s), tt | 0.7 to 1.4 | 0.46 | | extracted nic | open |
+| track settling, 0.4 V step | at most 15 ns | 11.20 ns | 14.26 ns (ss_cold) | extracted nic | met |
+| track settling, fast, 1.32 V, 85 C (project row) | at most 15 ns | | 12.38 ns | extracted nic | met |
+| track settling, slow, -20 C, 1.11 V to 1.14 V (project row) | at most 15 ns | | 12.38 ns (1.11 V) | extracted nic | met |
+| source-to-hold bandwidth, worst of bottom, middle and top | at least 90 MHz | 107.3 MHz | 97.0 MHz (ff_cold) | extracted nic | met |
+| source-to-hold bandwidth, fast, 1.2 V and 1.32 V, 85 C (project row) | at least 90 MHz | | 51.1 MHz (1.32 V); 75.2 MHz at 1.2 V | extracted nic | open, out of reach on this conveyor |
+| source-to-hold bandwidth, fast, 1.08 V, 85 C (project row) | at least 90 MHz | | 92.4 MHz | extracted nic | met |
+| neutraliser Q at 30 MHz | at least 8 | 7.45 | 2.31 (ff_cold) | extracted nic | open |
+| Q at the -45 degree point of A(s), tt | 0.7 to 1.4 | 0.41 | | extracted nic | open |
 | net capacitance in hold | at least 0.3 pF | 0.81 pF | 0.65 pF (ss_cold) | extracted nic | met |
-| net capacitance, 20 mismatch samples | at least 0.3 pF | 0.73 pF (sample 10) | | extracted nic | met |
-| follower phase margin | at least 55 deg | 63.1 deg | 57.4 deg (ff_cold) | extracted nic | met |
+| net capacitance, 20 mismatch samples | at least 0.3 pF | 0.69 pF (sample 10) | | extracted nic | met |
+| follower phase margin | at least 55 deg | 63.0 deg | 57.4 deg (ff_cold) | extracted nic | met |
 | bias start-up, current over design | at least 0.5 | 1.02 | 0.77 (ss_cold) | extracted nic | met |
 | SFDR at the buffer output | at least 54 dB | 45.4 dB | 44.1 dB (ss_hot) | extracted nic | open |
 | hold error at 85 C | at most 2 mV | 0.17 mV | 0.27 mV (ff_cold) | extracted nic | met |
 | power at tt | at most 3.5 mW | 2.27 mW | | extracted nic | met |
-| channel error, tt | at most 3 mV | 0.85 mV | | extracted nic | met |
-| channel error, every corner | at most 3 mV | 0.85 mV | 5.09 mV (ss_cold) | extracted nic | open |
-| model bandwidth against the transistors | at most 10 % | 4.1 % | 7.0 % (ss_cold) | model | met |
+| channel error, tt | at most 3 mV | 0.86 mV | | extracted nic | met |
+| channel error, every corner | at most 3 mV | 0.86 mV | 4.90 mV (ss_cold) | extracted nic | open |
+| model bandwidth against the transistors | at most 10 % | 3.4 % | 6.2 % (ss_cold) | model | met |
 | sequencer bench, failed checks | 0 | 0 | | model | met |
 | sequencer reset test, unknown outputs | 0 | 0 | | model | met |
 | sequencer slack, slow and fast, 5 % derate | at least 0 ns | 0.101 ns | | routed sequencer | met |
 | sequencer routing and antenna violations | 0 | 0 | | routed sequencer | met |
-| first held sample after a full-scale step against the sample five periods later (project row) | at most 1 mV | 0.06 mV | 0.83 mV (ss_cold) | extracted nic | met |
+| first held sample after a full-scale step against the sample five periods later (project row) | at most 1 mV | 0.06 mV | 0.64 mV (ss_cold) | extracted nic | met |
 | recovery after an overdriven pixel (project row) | at most 3 mV | 0.15 mV | 2.48 mV (ss_cold) | extracted nic | met |
-| column offset, 1 sigma of 20 seeds (project row) | at most 3 mV | 15.5 mV | | extracted nic | open |
+| column offset, 1 sigma of 20 seeds (project row) | at most 3 mV | 17.5 mV | | extracted nic | open |
 | first valid sample after a supply ramp (project row) | at most 3 mV | 0.80 mV | 4.33 mV (ss_hot) | extracted nic | open |
 
 The drawn core on its own (`signoff run signoff/nic.toml`) passes the kit's
@@ -183,6 +186,13 @@ Tcl tests (the measurement code and the layout rule script), then
 `signoff run signoff/atinc.toml` and `signoff run signoff/nic.toml`. `.ci/run`
 installs what is missing, calls it, and then writes the datasheet from
 that run (`make noise datasheet`).
+
+`.ci/run` must stay within 90 min of CPU time. On 2026-12-25 it took 104 min
+(6232 s of user time) on a clean clone of a1158c3, and 97 min on one of
+bd511a4, the commit before the `settle_slow_cold_supply` row, which took
+76 min in an earlier session on the same commit. The machine ran slower on
+that day, and the new row adds four `settle` runs of about 65 s each. The
+open item stands in signoff/pending.
 
 | target | what it does |
 |---|---|

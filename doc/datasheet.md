@@ -8,7 +8,7 @@ Alone, the line's RC would settle a full-scale step too slowly for the track pha
 
 The neutraliser core (`nic`) is drawn. Every transistor figure below runs on Magic's extraction of nic (capacitance only), with bias, switch and buffer from their schematics and estimated wire loads between the blocks.
 
-The rows and plots below come from the sign-off run of signoff/atinc.toml in build/signoff/atinc. Its report.json was written on 2026-12-25 09:48 UTC with the verdict OPEN. `make test` started the run at commit e0b40c3 on 2026-12-25 09:36:38 UTC, as build/signoff/run.txt records.
+The rows and plots below come from the sign-off run of signoff/atinc.toml in build/signoff/atinc. Its report.json was written on 2026-12-25 15:39 UTC with the verdict OPEN. `make test` started the run at commit a1158c3 on 2026-12-25 14:59:01 UTC, as build/signoff/run.txt records.
 
 The run's own inputs outside build/ (benches, channel netlist, planted faults) match the checkout that made this datasheet, by the hashes in report.json.
 
@@ -61,32 +61,33 @@ The table gives every row of signoff/atinc.toml and signoff/atinc.limits.toml at
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | worst | where | status | source |
 |---|---|---|---|---|---|---|---|---|---|
-| `settle` | at most 15 ns | 11.31 | 12.94 | 14.39 | 9.371 | 14.39 | ss_cold | met | transistors, extracted nic |
-| `bandwidth` | at least 90 MHz | 108.5 | 108.3 | 116.2 | 97.37 | 97.37 | ff_cold | met | transistors, extracted nic |
-| `q_30mhz` | at least 8 | 7.605 | 3.696 | 2.832 | 2.319 | 2.319 | ff_cold | missed | transistors, extracted nic |
-| `q_30mhz_stretch` | at least 12 | 7.605 | 3.696 | 2.832 | 2.319 | 2.319 | ff_cold | missed (stretch) | transistors, extracted nic |
-| `q_at_f45` | 0.7 to 1.4 | 0.4556 | not run | not run | not run | 0.4556 | tt | missed | transistors, extracted nic |
-| `net_cap` | at least 0.3 pF | 0.8123 | 0.7289 | 0.6461 | 0.9153 | 0.6461 | ss_cold | met | transistors, extracted nic |
-| `net_cap_mismatch` | at least 0.3 pF | 0.7297 to 0.8733 (20 points) | not run | not run | not run | 0.7297 | tt sample 10 | met | transistors, extracted nic |
-| `phase_margin` | at least 55 deg | 63.08 | 69.01 | 64.58 | 57.45 | 57.45 | ff_cold | met | transistors, extracted nic |
+| `settle` | at most 15 ns | 11.2 | 11 | 14.26 | 9.425 | 14.26 | ss_cold | met | transistors, extracted nic |
+| `bandwidth` | at least 90 MHz | 107.3 | 106.8 | 115.2 | 97.04 | 97.04 | ff_cold | met | transistors, extracted nic |
+| `q_30mhz` | at least 8 | 7.447 | 3.645 | 2.808 | 2.313 | 2.313 | ff_cold | missed | transistors, extracted nic |
+| `q_30mhz_stretch` | at least 12 | 7.447 | 3.645 | 2.808 | 2.313 | 2.313 | ff_cold | missed (stretch) | transistors, extracted nic |
+| `q_at_f45` | 0.7 to 1.4 | 0.4138 | not run | not run | not run | 0.4138 | tt | missed | transistors, extracted nic |
+| `net_cap` | at least 0.3 pF | 0.8124 | 0.7293 | 0.6465 | 0.9154 | 0.6465 | ss_cold | met | transistors, extracted nic |
+| `net_cap_mismatch` | at least 0.3 pF | 0.6898 to 0.9171 (20 points) | not run | not run | not run | 0.6898 | tt sample 10 | met | transistors, extracted nic |
+| `phase_margin` | at least 55 deg | 63 | 69.25 | 66.52 | 57.38 | 57.38 | ff_cold | met | transistors, extracted nic |
 | `startup` | at least 0.5 | 1.021 | 0.7939 | 0.7676 | 1.364 | 0.7676 | ss_cold | met | transistors, extracted nic |
-| `sfdr` | at least 54 dB | 45.38 | 44.1 | 49.61 | 45.44 | 44.1 | ss_hot | missed | transistors, extracted nic |
-| `hold_error` | at most 2 mV, at temp 85 | 0.1721 | 0.1209 | 0.1209 | 0.2652 | 0.2652 | ff_cold temp=85 | met | transistors, extracted nic |
+| `sfdr` | at least 54 dB | 45.38 | 44.08 | 49.57 | 45.45 | 44.08 | ss_hot | missed | transistors, extracted nic |
+| `hold_error` | at most 2 mV, at temp 85 | 0.1722 | 0.1209 | 0.1209 | 0.2652 | 0.2652 | ff_cold temp=85 | met | transistors, extracted nic |
 | `power` | at most 3.5 mW | 2.267 | not run | not run | not run | 2.267 | tt | met | transistors, extracted nic |
-| `function_typ` | at most 3 mV | 0.8537 | not run | not run | not run | 0.8537 | tt | met | transistors, extracted nic |
-| `function` | at most 3 mV | 0.8537 | 4.499 | 5.087 | 3.827 | 5.087 | ss_cold | missed | transistors, extracted nic |
-| `model_bandwidth` | at most 10 % | 4.132 | 3.232 | 7.009 | 3.321 | 7.009 | ss_cold | met | model against transistors |
+| `function_typ` | at most 3 mV | 0.8563 | not run | not run | not run | 0.8563 | tt | met | transistors, extracted nic |
+| `function` | at most 3 mV | 0.8563 | 4.523 | 4.903 | 3.828 | 4.903 | ss_cold | missed | transistors, extracted nic |
+| `model_bandwidth` | at most 10 % | 3.434 | 2.88 | 6.17 | 2.711 | 6.17 | ss_cold | met | model against transistors |
 | `logic_bench` | at most 0 | 0 | not run | not run | not run | 0 | tt | met | model |
 | `logic_reset` | at most 0 | 0 | not run | not run | not run | 0 | tt | met | model |
 | `flow_slack` | at least 0 ns | 0.1009 | not run | not run | not run | 0.1009 | tt | met | routed sequencer |
 | `flow_violations` | at most 0 | 0 | not run | not run | not run | 0 | tt | met | routed sequencer |
-| `settle_fast_hot` | at most 15 ns, at temp 85 | not run | not run | not run | 12.4 | 12.4 | ff_cold temp=85 | met | transistors, extracted nic |
-| `bandwidth_fast_hot` | at least 90 MHz, at temp 85; vdd 1.2, 1.32 | not run | not run | not run | 51.21 to 75.53 (2 points) | 51.21 | ff_cold temp=85 vdd=1.32 | missed | transistors, extracted nic |
-| `bandwidth_fast_hot_low` | at least 90 MHz, at temp 85; vdd 1.08 | not run | not run | not run | 92.81 | 92.81 | ff_cold temp=85 vdd=1.08 | met | transistors, extracted nic |
-| `step_sample` | at most 1 mV | 0.0641 | 0.6876 | 0.8259 | 0.0559 | 0.8259 | ss_cold | met | transistors, extracted nic |
-| `overdrive_recovery` | at most 3 mV | 0.1545 | 2.417 | 2.475 | 2.162 | 2.475 | ss_cold | met | transistors, extracted nic |
-| `column_offset` | at most 3 mV | 15.45 | not run | not run | not run | 15.45 | tt, sigma of 20 samples | missed | transistors, extracted nic |
-| `powerup` | at most 3 mV, at ramp 10u, 10n; level range_bottom, range_top | 0.2813 to 0.8009 (4 points) | 3.032 to 4.326 (4 points) | 3.664 to 4.241 (4 points) | 2.332 to 3.875 (4 points) | 4.326 | ss_hot level=range_bottom ramp=10n | missed | transistors, extracted nic |
+| `settle_fast_hot` | at most 15 ns, at temp 85 | not run | not run | not run | 12.38 | 12.38 | ff_cold temp=85 | met | transistors, extracted nic |
+| `bandwidth_fast_hot` | at least 90 MHz, at temp 85; vdd 1.2, 1.32 | not run | not run | not run | 51.07 to 75.23 (2 points) | 51.07 | ff_cold temp=85 vdd=1.32 | missed | transistors, extracted nic |
+| `bandwidth_fast_hot_low` | at least 90 MHz, at temp 85; vdd 1.08 | not run | not run | not run | 92.37 | 92.37 | ff_cold temp=85 vdd=1.08 | met | transistors, extracted nic |
+| `settle_slow_cold_supply` | at most 15 ns, at vdd 1.11, 1.12, 1.13, 1.14 | not run | not run | 11.33 to 12.38 (4 points) | not run | 12.38 | ss_cold vdd=1.11 | met | transistors, extracted nic |
+| `step_sample` | at most 1 mV | 0.0646 | 0.5223 | 0.6424 | 0.0563 | 0.6424 | ss_cold | met | transistors, extracted nic |
+| `overdrive_recovery` | at most 3 mV | 0.1544 | 2.416 | 2.475 | 2.162 | 2.475 | ss_cold | met | transistors, extracted nic |
+| `column_offset` | at most 3 mV | 17.55 | not run | not run | not run | 17.55 | tt, sigma of 20 samples | missed | transistors, extracted nic |
+| `powerup` | at most 3 mV, at ramp 10u, 10n; level range_bottom, range_top | 0.2834 to 0.8012 (4 points) | 3.034 to 4.327 (4 points) | 3.663 to 4.239 (4 points) | 2.332 to 3.875 (4 points) | 4.327 | ss_hot level=range_bottom ramp=10u | missed | transistors, extracted nic |
 
 The worst figure and where it was found are signoff's own, from spec/table.md of the run.
 
@@ -125,6 +126,7 @@ Each row measures the following:
 - `settle_fast_hot` (settle.t_settle_ns): the settle row at fast transistors, 1.32 V, 85 C and best-case passives.
 - `bandwidth_fast_hot` (bw.f3db_mhz): the bandwidth row at fast transistors, 1.2 V and 1.32 V, 85 C and best-case passives, worst of the range bottom, middle and top.
 - `bandwidth_fast_hot_low` (bw.f3db_mhz): the bandwidth row at fast transistors, 1.08 V, 85 C and best-case passives, worst of the range bottom, middle and top.
+- `settle_slow_cold_supply` (settle.t_settle_ns): the settle row at slow transistors, -20 C and worst-case passives, at four supplies between 1.11 V and 1.14 V.
 - `step_sample` (channel.step_sample_mv): first held sample after a full-scale step at 30 MS/s against the sample five periods later, worst of a rise and a fall.
 - `overdrive_recovery` (channel.recovery_mv): hold node error of the second sample back in range after one sample with the pixel driven to the supply.
 - `column_offset` (offset.col_offset_mv): line voltage less the pixel level in hold, worst of the range bottom, middle and top with its sign, 1 sigma over the fixed-seed mismatch samples at typical.
@@ -134,42 +136,51 @@ Row `net_cap_mismatch` at each of its points:
 
 | point | tt |
 |---|---|
-| sample 1 | 0.8537 |
-| sample 2 | 0.8621 |
-| sample 3 | 0.8046 |
-| sample 4 | 0.8393 |
-| sample 5 | 0.8431 |
-| sample 6 | 0.8081 |
-| sample 7 | 0.7646 |
-| sample 8 | 0.8716 |
-| sample 9 | 0.8033 |
-| sample 10 | 0.7297 |
-| sample 11 | 0.7825 |
-| sample 12 | 0.7405 |
-| sample 13 | 0.8109 |
-| sample 14 | 0.7868 |
-| sample 15 | 0.7981 |
-| sample 16 | 0.813 |
-| sample 17 | 0.8214 |
-| sample 18 | 0.849 |
-| sample 19 | 0.8733 |
-| sample 20 | 0.7599 |
+| sample 1 | 0.857 |
+| sample 2 | 0.8325 |
+| sample 3 | 0.8129 |
+| sample 4 | 0.8532 |
+| sample 5 | 0.8381 |
+| sample 6 | 0.8082 |
+| sample 7 | 0.7807 |
+| sample 8 | 0.8798 |
+| sample 9 | 0.7992 |
+| sample 10 | 0.6898 |
+| sample 11 | 0.7753 |
+| sample 12 | 0.7912 |
+| sample 13 | 0.7933 |
+| sample 14 | 0.7869 |
+| sample 15 | 0.8068 |
+| sample 16 | 0.7974 |
+| sample 17 | 0.8711 |
+| sample 18 | 0.8794 |
+| sample 19 | 0.9171 |
+| sample 20 | 0.7868 |
 
 Row `bandwidth_fast_hot` at each of its points:
 
 | point | ff_cold |
 |---|---|
-| temp=85 vdd=1.2 | 75.53 |
-| temp=85 vdd=1.32 | 51.21 |
+| temp=85 vdd=1.2 | 75.23 |
+| temp=85 vdd=1.32 | 51.07 |
+
+Row `settle_slow_cold_supply` at each of its points:
+
+| point | ss_cold |
+|---|---|
+| vdd=1.11 | 12.38 |
+| vdd=1.12 | 11.98 |
+| vdd=1.13 | 11.63 |
+| vdd=1.14 | 11.33 |
 
 Row `powerup` at each of its points:
 
 | point | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| level=range_bottom ramp=10u | 0.8009 | 4.325 | 3.664 | 3.875 |
-| level=range_bottom ramp=10n | 0.8007 | 4.326 | 3.666 | 3.875 |
-| level=range_top ramp=10u | 0.2813 | 3.034 | 4.241 | 2.332 |
-| level=range_top ramp=10n | 0.2815 | 3.032 | 4.241 | 2.332 |
+| level=range_bottom ramp=10u | 0.8005 | 4.327 | 3.663 | 3.875 |
+| level=range_bottom ramp=10n | 0.8012 | 4.324 | 3.663 | 3.875 |
+| level=range_top ramp=10u | 0.2834 | 3.035 | 4.239 | 2.332 |
+| level=range_top ramp=10n | 0.2836 | 3.034 | 4.239 | 2.332 |
 
 ## Line capacitance
 
@@ -183,13 +194,13 @@ ngspice has no periodic noise analysis, and its devices are silent in transient.
 
 | source | rms noise at the hold node, estimate from .noise | unit |
 |---|---|---|
-| whole channel | 347.7 | uV |
-| neutraliser (nic) | 334.9 | uV |
-| pixel source resistance | 49.57 | uV |
-| switch | 76.58 | uV |
-| bias | 17.96 | uV |
-| buffer | 8.016 | uV |
-| rsil resistors (bias and nic) | 26.05 | uV |
+| whole channel | 346.6 | uV |
+| neutraliser (nic) | 333.9 | uV |
+| pixel source resistance | 49.41 | uV |
+| switch | 76.55 | uV |
+| bias | 17.89 | uV |
+| buffer | 8.011 | uV |
+| rsil resistors (bias and nic) | 27.55 | uV |
 
 The largest share is that of the neutraliser. The rsil resistors make noise in this run (the bench fails if they are silent), so the kit's resistor noise is included.
 
@@ -201,30 +212,36 @@ The open items stand in signoff/pending, which we read when the datasheet was ma
 
 | item | reason |
 |---|---|
-| `offset_trim` | the trim current beside the Z pull-down and its trim search are not built; the column offset is 16.7 mV at 1 sigma against 3 mV (doc/notes/column-offset.md) |
+| `offset_trim` | the trim current beside the Z pull-down and its trim search are not built; the column offset is 17.5 mV at 1 sigma against 3 mV (doc/notes/column-offset.md) |
 | `enable_bench` | power-up with x preset to the supply is not built yet; supply ramps from zero are in the powerup row |
 | `conveyor_revision` | the planned conveyor revision was built three times on scratch netlists and not landed, since each attempt missed more rows than the landed conveyor (doc/notes/conveyor-revision-attempts.md); the range ends it was to close stay open (doc/range.md) |
 | `bias_layout` | the bias generator is not drawn, so its locked rows (signoff/bias.limits.toml) have no configuration of kind analog yet; their start-up figure runs on the schematic bias in atinc:spec:startup |
 | `crossings` | the crossing run of make long was last made on 2026-12-24 at 956dc95, before the replica fold bias and the low-impedance bias lines (doc/crossings.md), and is not repeated on the present conveyor; that run missed q_30mhz at every crossing (0.25 at ff_hot_low, 0.34 at ss_hot_bcs, 2.0 at ff_cold_wcs, 7.0 at ss_cold_high) and settle at ff_hot_low (33.7 ns) and ss_hot_bcs (49.2 ns), all from the range ends, and at ss_hot_bcs the channel latched over the upper part of the range and after a fast supply ramp, with the line held near the supply and x at the rail; on the present conveyor the channel still latches at ss_hot_bcs at the top of the range, after the pixel has been above it (doc/notes/crossings-misses.md) |
 
-### Rows not met yet (sign-off run of .ci/run on a clean clone of 6464b02, 2026-12-25, extracted nic, schematic bias, switch and buffer)
+### Project budgets not met
+
+| item | reason |
+|---|---|
+| `ci_cpu_time` | .ci/run took 6232 s of user time on a clean clone of a1158c3 on 2026-12-25, against 5400 s (90 min); the same machine gave 5810 s on bd511a4 that day, where an earlier session measured 4576 s, and the settle_slow_cold_supply row adds four settle runs of about 65 s each; no bench has been made cheaper yet |
+
+### Rows not met yet (sign-off run of .ci/run on a clean clone of a1158c3, 2026-12-25, extracted nic, schematic bias, switch and buffer)
 
 | item | figure in this run | reason |
 |---|---|---|
-| `atinc:spec:q_30mhz` | 2.319 at ff_cold | 2.32 at ff_cold, 2.83 at ss_cold, 3.70 at ss_hot, 7.61 at tt, extracted nic; set by the range ends, where the X and Z signal devices reach their knee at 0.12 V and the pair's tail leaves saturation at 0.52 V (doc/range.md); three revision attempts did not close it (doc/notes/conveyor-revision-attempts.md) |
-| `atinc:spec:q_at_f45` | 0.4556 at tt | 0.46 at tt, extracted nic; the Z stage's own drain capacitance on the line (doc/notes/q-at-f45.md); the cascoded Z source that would cut it is not built |
-| `atinc:spec:sfdr` | 44.1 dB at ss_hot | 44.1 dB at ss_hot, 45.4 at tt, 45.4 at ff_cold, 49.6 at ss_cold; the neutralised capacitance spreads over the range far beyond its 33 fF budget, from the range ends; the model's 1024-sample spectrum of the earlier conveyor gave 36.2 dB to 44.5 dB (doc/long.md) |
-| `atinc:spec:function` | 5.087 mV at ss_cold | 5.09 mV at ss_cold, 4.50 at ss_hot, 3.83 at ff_cold (0.85 at tt); the range ends and the column offset at the slow corners (doc/notes/column-offset.md) |
-| `atinc:spec:column_offset` | 15.45 mV at tt, sigma of 20 samples | 15.5 mV at 1 sigma over 20 seeds at tt; the X and Z pull-downs at L = 0.13 um carry most of it; the trim is not built (doc/notes/column-offset.md) |
-| `atinc:spec:powerup` | 4.326 mV at ss_hot level=range_bottom ramp=10n | 4.33 mV at ss_hot, 4.24 at ss_cold, 3.88 at ff_cold (0.80 at tt); the 10 us and 10 ns ramps agree within 0.02 mV in every case, so what is left is the static error of the function row |
-| `atinc:spec:bandwidth_fast_hot` | 51.21 MHz at ff_cold temp=85 vdd=1.32 | 51.2 MHz at fast transistors, 1.32 V and 85 C and 75.5 MHz at 1.2 V, extracted nic, at the range bottom, where the X and Z pull-downs sit about 55 mV below their knee (doc/range.md); out of reach on this conveyor: the three recorded attempts at 1.32 V that the row names reached 46, 69 and 95 MHz, and the two above 46 MHz fail settling at the slow corners (doc/notes/fold-bias-fast-hot.md) |
+| `atinc:spec:q_30mhz` | 2.313 at ff_cold | 2.31 at ff_cold, 2.81 at ss_cold, 3.64 at ss_hot, 7.45 at tt, extracted nic; set by the range ends, where the X and Z signal devices reach their knee at 0.12 V and the pair's tail leaves saturation at 0.52 V (doc/range.md); three revision attempts did not close it (doc/notes/conveyor-revision-attempts.md) |
+| `atinc:spec:q_at_f45` | 0.4138 at tt | 0.41 at tt, extracted nic; the Z stage's own drain capacitance on the line (doc/notes/q-at-f45.md); the cascoded Z source that would cut it is not built |
+| `atinc:spec:sfdr` | 44.08 dB at ss_hot | 44.1 dB at ss_hot, 45.4 at tt, 45.5 at ff_cold, 49.6 at ss_cold; the neutralised capacitance spreads over the range far beyond its 33 fF budget, from the range ends; the model's 1024-sample spectrum of the earlier conveyor gave 36.2 dB to 44.5 dB (doc/long.md) |
+| `atinc:spec:function` | 4.903 mV at ss_cold | 4.90 mV at ss_cold, 4.52 at ss_hot, 3.83 at ff_cold (0.86 at tt); the range ends and the column offset at the slow corners (doc/notes/column-offset.md) |
+| `atinc:spec:column_offset` | 17.55 mV at tt, sigma of 20 samples | 17.5 mV at 1 sigma over 20 seeds at tt; the X and Z pull-downs at L = 0.13 um carry most of it; the trim is not built (doc/notes/column-offset.md); the redrawn nulling resistor renumbered the extracted devices, so the fixed seeds draw another 20 samples, and with the earlier numbering the same circuit gives 15.5 mV (doc/notes/settle-slow-cold-supply.md) |
+| `atinc:spec:powerup` | 4.327 mV at ss_hot level=range_bottom ramp=10u | 4.33 mV at ss_hot, 4.24 at ss_cold, 3.88 at ff_cold (0.80 at tt); the 10 us and 10 ns ramps agree within 0.02 mV in every case, so what is left is the static error of the function row |
+| `atinc:spec:bandwidth_fast_hot` | 51.07 MHz at ff_cold temp=85 vdd=1.32 | 51.1 MHz at fast transistors, 1.32 V and 85 C and 75.2 MHz at 1.2 V, extracted nic, at the range bottom, where the X and Z pull-downs sit about 55 mV below their knee (doc/range.md); out of reach on this conveyor: the three recorded attempts at 1.32 V that the row names reached 46, 69 and 95 MHz, and the two above 46 MHz fail settling at the slow corners (doc/notes/fold-bias-fast-hot.md) |
 
 ### Drawn core on its own
 
 | item | reason |
 |---|---|
 | `nic:spec:q_30mhz` | bias is not drawn, so signoff judges this row on its schematic item alone, as its help documents (the q_30mhz/schematic row below); the atinc configuration runs the same zin bench on the extracted nic with the schematic bias, and its figures are those of atinc:spec:q_30mhz |
-| `nic:spec:q_30mhz/schematic` | 2.32 at ff_cold, 2.83 at ss_cold, 3.70 at ss_hot, 7.61 at tt, extracted nic with the schematic bias; set by the range ends (doc/range.md) |
+| `nic:spec:q_30mhz/schematic` | 2.31 at ff_cold, 2.81 at ss_cold, 3.64 at ss_hot, 7.45 at tt, extracted nic with the schematic bias; set by the range ends (doc/range.md) |
 
 ## Plots
 
@@ -232,11 +249,11 @@ Every plot is drawn from the bench data of the run above, by doc/datasheet.tcl a
 
 ![settling](img/datasheet_settle.png)
 
-Hold node error after the slower full-scale step at tt (rising, 11.31 ns) and at ss_cold (rising, 14.39 ns), the slowest corner, with the ±1 mV band.
+Hold node error after the slower full-scale step at tt (rising, 11.2 ns) and at ss_cold (rising, 14.26 ns), the slowest corner, with the ±1 mV band.
 
 ![neutraliser](img/datasheet_zin.png)
 
-The magnitude |Z_IN| and Q of the neutraliser's input at tt, at mid-range (0.32 V) and at both ends of the signal range, with Q = 8 marked. Q at 30 MHz is 7.605 at the worst of the 5 levels that the bench runs.
+The magnitude |Z_IN| and Q of the neutraliser's input at tt, at mid-range (0.32 V) and at both ends of the signal range, with Q = 8 marked. Q at 30 MHz is 7.447 at the worst of the 5 levels that the bench runs.
 
 ![bandwidth](img/datasheet_bw.png)
 

@@ -15,21 +15,21 @@ The parameters come from block runs at each corner (model/nic_fit.spice, model/s
 The neutraliser is read at 90 MHz. The source and the line are those of the bw bench, and the wiring is the channel level's estimate.
 The `model` bench then runs the bw bench's tones through the model and through the transistor channel, and compares the two bandwidths.
 
-The figures below come from `signoff sim signoff/atinc.toml model` at each corner, run by `make model` at commit 6464b02 on 2026-12-25.
+The figures below come from `signoff sim signoff/atinc.toml model` at each corner, run by `make model` at commit a1158c3 on 2026-12-25.
 
 | quantity | unit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
 | line, wiring and switch input (C_LINE) | pF | 2.058 | 2.056 | 2.056 | 2.059 |
-| neutralised capacitance (C_NEUTRAL) | pF | 1.328 | 1.537 | 1.561 | 1.179 |
-| follower bandwidth w0/2pi (F0) | MHz | 217.1 | 146.7 | 187.2 | 317.1 |
+| neutralised capacitance (C_NEUTRAL) | pF | 1.319 | 1.512 | 1.547 | 1.176 |
+| follower bandwidth w0/2pi (F0) | MHz | 213.1 | 145.2 | 184 | 310.3 |
 | switch on-resistance (R_ON) | Ohm | 277.9 | 394.7 | 356.9 | 222.5 |
 | hold node (C_HOLD) | pF | 0.5353 | 0.5821 | 0.6151 | 0.489 |
 | pedestal (PEDESTAL) | mV | 0.3391 | 0.3208 | 0.3096 | 0.4041 |
 | buffer gain (GAIN) |  | 0.9548 | 0.9536 | 0.9506 | 0.9547 |
 | buffer offset (OFFSET) | mV | 385.9 | 396.3 | 483.1 | 371.1 |
-| source-to-hold bandwidth, transistors | MHz | 131.4 | 124.7 | 138 | 130.2 |
-| source-to-hold bandwidth, model | MHz | 126 | 120.7 | 128.3 | 125.9 |
-| model against transistors | % | 4.132 | 3.232 | 7.009 | 3.321 |
+| source-to-hold bandwidth, transistors | MHz | 129.5 | 122.7 | 135.4 | 128.9 |
+| source-to-hold bandwidth, model | MHz | 125 | 119.1 | 127.1 | 125.4 |
+| model against transistors | % | 3.434 | 2.88 | 6.17 | 2.711 |
 
 The parameters as the model takes them, in SI units:
 
@@ -41,12 +41,12 @@ The parameters as the model takes them, in SI units:
 | `V_MID` | 0.32 | 0.32 | 0.32 | 0.32 |
 | `V_LOW` | 0.12 | 0.12 | 0.12 | 0.12 |
 | `V_HIGH` | 0.52 | 0.52 | 0.52 | 0.52 |
-| `C_NEUTRAL` | 1.3282e-12 | 1.5373e-12 | 1.561e-12 | 1.1793e-12 |
-| `C_NEUTRAL_D1` | 7.0704e-13 | 1.1473e-12 | 1.0842e-12 | 5.1924e-13 |
-| `C_NEUTRAL_D2` | -3.2769e-12 | -2.6484e-12 | 1.6384e-12 | -2.4417e-12 |
-| `F0` | 2.1712e+08 | 1.4667e+08 | 1.8716e+08 | 3.1705e+08 |
-| `F0_D1` | 1.5995e+08 | -6.194e+06 | -1.5877e+08 | 3.9039e+08 |
-| `F0_D2` | -5.1983e+08 | -7.1936e+08 | -1.181e+09 | -1.3727e+09 |
+| `C_NEUTRAL` | 1.3187e-12 | 1.5118e-12 | 1.5474e-12 | 1.1758e-12 |
+| `C_NEUTRAL_D1` | 7.108e-13 | 1.1349e-12 | 1.0529e-12 | 5.1931e-13 |
+| `C_NEUTRAL_D2` | -3.3059e-12 | -2.8598e-12 | 1.4103e-12 | -2.446e-12 |
+| `F0` | 2.1311e+08 | 1.4524e+08 | 1.8401e+08 | 3.1029e+08 |
+| `F0_D1` | 1.5014e+08 | -9.151e+06 | -1.5495e+08 | 3.7311e+08 |
+| `F0_D2` | -4.8751e+08 | -6.7006e+08 | -1.1289e+09 | -1.3295e+09 |
 | `R_ON` | 277.94 | 394.72 | 356.93 | 222.49 |
 | `R_ON_D1` | 94.221 | 146.65 | 172.77 | 65.181 |
 | `R_ON_D2` | -0.90714 | 2.8857 | -4.7286 | 1.8071 |
@@ -61,7 +61,7 @@ The row model_bandwidth (at most 10 %) as signoff judged it. Signoff says "on th
 
 | corner | verdict |
 |---|---|
-| tt | met on the schematic: 4.13199 % (at most 10) at tt |
-| ss_hot | met on the schematic: 3.23197 % (at most 10) at ss_hot |
-| ss_cold | met on the schematic: 7.009 % (at most 10) at ss_cold |
-| ff_cold | met on the schematic: 3.32126 % (at most 10) at ff_cold |
+| tt | met on the schematic: 3.43365 % (at most 10) at tt |
+| ss_hot | met on the schematic: 2.88045 % (at most 10) at ss_hot |
+| ss_cold | met on the schematic: 6.17049 % (at most 10) at ss_cold |
+| ff_cold | met on the schematic: 2.71093 % (at most 10) at ff_cold |
