@@ -94,10 +94,7 @@ close the range was built three times and not landed
 The column offset from the X and Z mismatch is 17.5 mV at 1 sigma over the 20
 fixed seeds at tt (`offset` bench, the sign-off run of the results below),
 against a 3 mV budget, so 3 sigma adds about 50 mV at both ends of the range.
-The same seeds gave 15.5 mV before the last redraw of the core renumbered its
-extracted devices, and the earlier numbering still gives 15.5 mV on the
-present circuit (doc/notes/settle-slow-cold-supply.md). The trim current that
-would bring it down is not built.
+The trim current that would bring it down is not built.
 
 ## Results
 
@@ -187,12 +184,9 @@ Tcl tests (the measurement code and the layout rule script), then
 installs what is missing, calls it, and then writes the datasheet from
 that run (`make noise datasheet`).
 
-`.ci/run` must stay within 90 min of CPU time. On 2026-12-25 it took 104 min
-(6232 s of user time) on a clean clone of a1158c3, and 97 min on one of
-bd511a4, the commit before the `settle_slow_cold_supply` row, which took
-76 min in an earlier session on the same commit. The machine ran slower on
-that day, and the new row adds four `settle` runs of about 65 s each. The
-open item stands in signoff/pending.
+`.ci/run` must stay within 90 min of CPU time. It took 104 min (6232 s of
+user time) on a clean clone of a1158c3 on 2026-12-25, so the budget is an
+open item in signoff/pending.
 
 | target | what it does |
 |---|---|

@@ -25,15 +25,15 @@ on `in` (-0.25 dB). Capacitance on the bias lines (`vbx`, `vbt`, `vbcn`,
 `vbn`) left it unchanged, and an ideal `vbx` still gave 15.18 ns. With 10 %
 less X and Z current the X stage slews for longer, so the first overshoot
 grows (52.7 mV against 41.8 mV with the copy at 100 uA). The second peak of
-the ring then lands on 15 ns between about 1.11 V and 1.14 V. The same
-netlist with the copy at 100 uA settles in 11.29 ns at 1.12 V.
+the ring then lands on 15 ns between about 1.11 V and 1.14 V. With the copy
+at 100 uA the same netlist settles in 11.29 ns at 1.12 V.
 
 ## Fix
 
 The nulling resistor RZ in `ccii` is now 0.62 um wide instead of 0.75 um,
 still 60 um long, which gives about 680 Ohm instead of 560 Ohm. The zero moves
-further left of the X pole, so the follower is faster at every corner (f45 at
-tt goes from 281 MHz to 301 MHz), and the range-top peak at ss_cold and 1.12 V
+further left of the X pole, so the follower is faster (f45 at tt goes from
+281 MHz to 301 MHz), and the range-top peak at ss_cold and 1.12 V
 falls to 1.26 dB. In the nic layout only the resistor's width changed. It
 keeps its place and its terminals. The `vbx` copy stays at 90 uA, so the
 range-bottom bandwidth at fast, 1.08 V and 85 C keeps its margin.
@@ -42,7 +42,10 @@ We screened candidates on the extracted netlist of bd511a4 with the device
 changed in the netlist (scratch ngspice runs of the `settle`, `stb`, `bw`,
 `channel` and `zin` decks that signoff wrote, 2026-12-25). Settling is the
 worst of ss_cold at 1.08 V, 1.11 V to 1.14 V, 1.2 V and 1.32 V. Phase margin
-is at ff_cold, bandwidth at fast, 1.08 V, 85 C, and q_at_f45 at tt.
+is at ff_cold, bandwidth at fast, 1.08 V, 85 C, and q_at_f45 at tt. The
+settling times of the rows for RZ 80 um and MBN 38 um, and those of the
+cause above, were counted by a scratch script on the same waveform. It reads
+15.35 ns where the bench's own measurement reads 15.39 ns.
 
 | change | settling, worst | phase margin | bandwidth | q_at_f45 |
 |---|---|---|---|---|
@@ -71,9 +74,9 @@ bandwidth at fast, 1.08 V and 85 C.
 ## Figures
 
 "Before" is the sign-off run of `.ci/run` on a clean clone of bd511a4
-(2026-12-25) for the extracted rows, with the new row's points from the scratch
-runs above. "After" is the sign-off run of `make test` on the working tree
-with the 0.62 um resistor (2026-12-25). The schematic runs are
+(2026-12-25) for the extracted rows, with the new row's points from the
+`signoff sim` runs above. "After" is the sign-off run of `.ci/run` on a clean
+clone of a1158c3 (2026-12-25). The schematic runs are
 `signoff sim ... --schematic` of every corner and project point, before on a
 scratch copy of the netlists with the 0.75 um resistor. "fast hot" is ff_cold
 at 85 C.
