@@ -193,7 +193,7 @@ of the X pole, and the faster
 follower damps the line's ring
 at ss_cold} 640 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 520 0 0 0 {name=CC w=19u l=19u model=cap_cmim spiceprefix=X m=1}
-T {0.55 pF Miller, 55 deg at ff_cold
+T {0.55 pF Miller, 57 deg at ff_cold
 with the drawn wiring} 620 -30 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 760 -300 0 0 {name=MXP w=120u l=0.5u ng=30 model=sg13_lv_pmos spiceprefix=X m=1}
 T {30 units, 0.54 mA

@@ -184,9 +184,9 @@ Tcl tests (the measurement code and the layout rule script), then
 installs what is missing, calls it, and then writes the datasheet from
 that run (`make noise datasheet`).
 
-`.ci/run` must stay within 90 min of CPU time. It took 104 min (6232 s of
-user time) on a clean clone of a1158c3 on 2026-12-25, so the budget is an
-open item in signoff/pending.
+`.ci/run` must stay within 90 min of CPU time. On 2026-12-25 it took 104 min
+(6232 s of user time) on a clean clone of a1158c3 and 111 min on one of
+40e1097, so the budget is an open item in signoff/pending.
 
 | target | what it does |
 |---|---|

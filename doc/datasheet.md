@@ -222,7 +222,7 @@ The open items stand in signoff/pending, which we read when the datasheet was ma
 
 | item | reason |
 |---|---|
-| `ci_cpu_time` | .ci/run took 6232 s of user time on a clean clone of a1158c3 on 2026-12-25, against 5400 s (90 min); the same machine gave 5810 s on bd511a4 that day, where an earlier session measured 4576 s, and the settle_slow_cold_supply row adds four settle runs of about 65 s each; no bench has been made cheaper yet |
+| `ci_cpu_time` | .ci/run took 6232 s of user time on a clean clone of a1158c3 and 6656 s on one of 40e1097 (the same simulations) on 2026-12-25, against 5400 s (90 min); the same machine gave 5810 s on bd511a4 that day, where an earlier session measured 4576 s, and the settle_slow_cold_supply row adds four settle runs of about 65 s each; no bench has been made cheaper yet |
 
 ### Rows not met yet (sign-off run of .ci/run on a clean clone of a1158c3, 2026-12-25, extracted nic, schematic bias, switch and buffer)
 
